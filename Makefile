@@ -1,0 +1,40 @@
+# ==============================================================================
+# Makefile  Targets of the stage-one MDAC
+# ==============================================================================
+CONFIG  := signoff/stage1.toml
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CORNER  ?= tt
+
+.PHONY: setup stage test signoff bench gmid switches pending clean
+
+# fresh machine
+setup:
+	bash .ci/install
+
+# main job: the whole stage at one corner, residue error and codes
+stage:
+	$(SIGNOFF) sim $(CONFIG) stage --corner $(CORNER)
+	$(PYTHON) -m crossboost.residue --table build/signoff/stage1.sim.stage/spec/$(CORNER)
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	$(SIGNOFF) run $(CONFIG)
+
+# one bench at one corner, e.g. make bench BENCH=amp_dc CORNER=ss_cold
+bench:
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+gmid:
+	$(PYTHON) -m crossboost.gmid sweep --corner $(CORNER)
+
+switches:
+	$(PYTHON) -m crossboost.switches
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Design scripts of the stage-one MDAC."""

@@ -1,0 +1,86 @@
+# ==============================================================================
+# residue.py  Residue error of the stage's 32-point staircase
+# ==============================================================================
+"""Residue error, code errors, Vref and largest residue from the stage bench's sample table.
+
+Run as a post script of the stage bench: reads stage_samples.txt in $SIGNOFF_DIR and prints
+residue_err_mv, code_errors, vref_mv and max_residue_mv; with --table FOLDER, each point too.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+from crossboost import samples
+
+POINTS = 32
+THRESHOLD_ALLOWANCE = 0.045  # comparator threshold error the specification allows, V
+
+
+def thresholds(vref):
+    """Comparator thresholds t_k = (2k - 5) Vref / 8, k = 0..5."""
+    return [(2 * k - 5) * vref / 8 for k in range(6)]
+
+
+def bad_bits(row):
+    """Comparators whose decision no threshold within the allowance could give."""
+    wrong = 0
+    for k, threshold in enumerate(thresholds(row["vref"])):
+        bit = row[f"t{k}"]
+        if bit == 1 and row["vin"] < threshold - THRESHOLD_ALLOWANCE or bit == 0 and row["vin"] > threshold + THRESHOLD_ALLOWANCE:
+            wrong += 1
+    return wrong
+
+
+def errors(rows):
+    """out - (4 Vin - D Vref) for each point, V."""
+    return [row["vout"] - (4 * row["vin"] - samples.code(row) * row["vref"]) for row in rows]
+
+
+def measure(rows):
+    """Figures of the last POINTS conversions; the ones before them settle the stage."""
+    if len(rows) < POINTS:
+        raise samples.SampleError(f"{len(rows)} conversions, the staircase needs {POINTS}")
+    ramp = rows[-POINTS:]
+    error = errors(ramp)
+    offset = sum(error) / len(error)
+    return {
+        "residue_err_mv": 1e3 * max(abs(value - offset) for value in error),
+        "offset_mv": 1e3 * offset,
+        "code_errors": sum(bad_bits(row) > 0 for row in ramp),
+        "vref_mv": 1e3 * sum(row["vref"] for row in ramp) / len(ramp),
+        "max_residue_mv": 1e3 * max(abs(row["vout"]) for row in ramp),
+    }
+
+
+def table(rows):
+    """One line a point of the staircase: Vin, code, output and error after the offset."""
+    ramp = rows[-POINTS:]
+    error = errors(ramp)
+    offset = sum(error) / len(error)
+    lines = [f"{'vin_mv':>8} {'code':>4} {'vout_mv':>9} {'error_mv':>9}"]
+    for row, value in zip(ramp, error):
+        lines.append(f"{1e3 * row['vin']:8.1f} {samples.code(row):4d} {1e3 * row['vout']:9.2f} {1e3 * (value - offset):9.3f}")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    show = "--table" in argv
+    argv = [word for word in argv if word != "--table"]
+    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        rows = samples.read(folder / "stage_samples.txt")
+        figures = measure(rows)
+    except samples.SampleError as error:
+        print(f"residue: {error}", file=sys.stderr)
+        return 1
+    if show:
+        print(table(rows))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

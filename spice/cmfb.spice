@@ -1,0 +1,50 @@
+* ==============================================================================
+* cmfb.spice  Switched-capacitor common-mode feedback
+* ==============================================================================
+
+.subckt cmfb VDD VSS OUTP OUTN CMO VCM VBCM P1 P1B P2 P2B
+
+* sense capacitors, 100 fF, bottom plates on the outputs
+XCSP  CMO  OUTP sky130_fd_pr__cap_mim_m3_1 w=7   l=7
+XCSN  CMO  OUTN sky130_fd_pr__cap_mim_m3_1 w=7   l=7
+
+* refresh capacitors, 40 fF
+XCRP  BR   RP   sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+XCRN  BR   RN   sky130_fd_pr__cap_mim_m3_1 w=4.3 l=4.3
+
+* p1: charge to VCM - VBCM
+XS1P  RP   VCM  P1 P1B VDD VSS cmfb_gate
+XS1N  RN   VCM  P1 P1B VDD VSS cmfb_gate
+XS2   BR   VBCM P1 P1B VDD VSS cmfb_gate
+
+* p2: share with the sense capacitors
+XS3P  RP   OUTP P2 P2B VDD VSS cmfb_gate
+XS3N  RN   OUTN P2 P2B VDD VSS cmfb_gate
+XS4   BR   CMO  P2 P2B VDD VSS cmfb_gate
+
+XWIRES VSS OUTP OUTN CMO RP RN BR cmfb_wires
+.ends cmfb
+
+* ------------------------------------------------------------------------------
+* Transmission gate
+* ------------------------------------------------------------------------------
+* Small, because each side only shares 40 fF once a period. Near 1.0 V at
+* ss_cold it is some hundred kohm, still under 20 ns with 40 fF.
+.subckt cmfb_gate A B ON ONB VDD VSS
+XN    A    ON   B    VSS sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP    A    ONB  B    VDD sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends cmfb_gate
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
+.subckt cmfb_wires VSS OUTP OUTN CMO RP RN BR
+* routing plus 2% of each sense capacitor's bottom plate
+COUTP OUTP VSS 4f
+COUTN OUTN VSS 4f
+CCMO  CMO  VSS 4f
+* routing plus 2% of each refresh capacitor's bottom plate
+CRP   RP   VSS 2f
+CRN   RN   VSS 2f
+CBR   BR   VSS 2f
+.ends cmfb_wires
