@@ -49,9 +49,9 @@ XCK   CKS   CLK   board_signal
 * ------------------------------------------------------------------------------
 XDUT  VDD DVDD 0 VINP VINN VREFP VREFN VCM IBIAS CLK VOUTP VOUTN T5 T4 T3 T2 T1 T0 stage1
 
-XNI   CLK   0 0 DVDD DVDD NP2B  sky130_fd_sc_hd__clkinv_4
-XNB   NP2B  0 0 DVDD DVDD NP2   sky130_fd_sc_hd__clkinv_4
-XNEXT VDD 0 VOUTP VOUTN VCM NP2B NP2 next_stage
+XNI   CLK   0 0 DVDD DVDD NP2   sky130_fd_sc_hd__clkinv_4
+XNB   NP2   0 0 DVDD DVDD NP2B  sky130_fd_sc_hd__clkinv_4
+XNEXT VDD 0 VOUTP VOUTN VCM NP2 NP2B next_stage
 
 * ------------------------------------------------------------------------------
 * Samples

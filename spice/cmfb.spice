@@ -22,6 +22,12 @@ XS3P  RP   OUTP P2 P2B VDD VSS cmfb_gate
 XS3N  RN   OUTN P2 P2B VDD VSS cmfb_gate
 XS4   BR   CMO  P2 P2B VDD VSS cmfb_gate
 
+* p1: the outputs sit on VCM through the reset, so tying CMO to VBCM sets the
+* sense capacitors exactly and the loop starts every hold phase settled. The
+* refresh path alone took some 30 conversions to pull the output common mode
+* up from the operating point.
+XS5   CMO  VBCM P1 P1B VDD VSS cmfb_gate
+
 XWIRES VSS OUTP OUTN CMO RP RN BR cmfb_wires
 .ends cmfb
 

@@ -4,7 +4,7 @@
 
 .subckt ladder VREFP VREFN VSS R0 R1 R2 R3 R4 R5 R6 R7 R8 R9 R10 R11 R12 R13 R14 R15 R16
 
-* string, 2.1 kohm units at tt
+* string of 2.1 kohm units, 34 kohm and 15 uA at tt, 0.6% unit mismatch
 XU1  R1    VREFN VSS sky130_fd_pr__res_high_po_1p41 l=8
 XU2  R2    R1    VSS sky130_fd_pr__res_high_po_1p41 l=8
 XU3  R3    R2    VSS sky130_fd_pr__res_high_po_1p41 l=8
