@@ -11,3 +11,112 @@ Stage-one MDAC: design notes
 
 Each entry is a failure met while the blocks were designed on the schematic, with its cause and the fix that the design
 now carries.
+
+1.1 Amplifier and bias
+----------------------
+
+The following failures were met on the amplifier, the CMFB and the bias block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Failure and cause
+     - Fix
+   * - With the first-stage output at 0.79 V the NMOS cascodes had only 0.27 to 0.37 V across them, their gm/gds swung
+       with temperature, the cancellation ratio ran from 0.37 to 1.07, and the first stage latched at ff, 1.62 V, -40 C.
+     - Tail density raised (first-stage output now 0.86 V) and the PMOS cascode length raised from 0.28 to 0.42 um. The
+       ratio now stays between 0.47 and 0.68.
+   * - pfet_01v8 needs 1.0 to 1.3 V of Vsg, which left no headroom for a PMOS common-source second stage.
+     - NMOS common-source second stage, with two tail halves gated by the first-stage outputs holding the first
+       stage's common mode.
+   * - A 2.5 um VBCM diode against the core's 5 um diode shifted Vth by narrow width and put the output common mode
+       23 mV off.
+     - VBCM comes from an identical 5 um diode at 10 uA.
+   * - The amplifier's noise was 217 uV at 125 C.
+     - First-stage current and Cc raised by 1.5 times. The amplifier's part (172 to 196 uV) is still above its 170 uV
+       share, but the total meets the row.
+   * - In the whole stage the output common mode started near 0.3 V and took some 30 conversions to reach VCM, because
+       the CMFB's 40 fF refresh capacitors share with about 450 fF on the control node once a period.
+     - The control node CMO is tied to VBCM in p1, while the outputs are reset on VCM, so the sense capacitors are set
+       exactly every period. The common mode is now 0.797 V from the first conversion.
+
+1.2 Benches
+-----------
+
+The following failures were met in the benches and in ngspice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Failure and cause
+     - Fix
+   * - The sign-off's ngbehavior=hsa makes each .dc point restart with gmin stepping, twenty times slower, and the sweep
+       failed at 125 C.
+     - amp_dc sweeps with a slow transient ramp, down, up and down again.
+   * - The first operating point failed with two nested ideal loops starting from zero.
+     - A .nodeset at the balanced point.
+   * - The CMFB's sense capacitors took about ten periods to charge from the operating point in amp_loop.
+     - amp_loop holds the control node on VBCM through the first p1.
+   * - Large inductors used for the AC operating point broke the transient's first step, and 1 Gohm lost the summing
+       nodes to switch leakage at 125 C.
+     - 10 Mohm resistors fed by loops filtered below 1 Hz.
+   * - Under mismatch the input offset pushed amp_dc's loop out of range.
+     - The offset is found at unity feedback and cancelled first.
+   * - In ngspice control code, > inside let is output redirection.
+     - Comparisons use gt.
+   * - A supply ramp made the clock generator chatter for about 2,600 time points in the comparators bench.
+     - The comparators bench starts from the operating point.
+   * - At reltol 1e-4 the stage took about two hours for 35 conversions.
+     - reltol 1e-3 with KLU in the stage and startup decks. On a 5-conversion run at tt the residues moved by at most
+       0.12 mV, mostly a common offset.
+
+1.3 Comparator and ladder
+-------------------------
+
+The following failures were met on the comparator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Failure and cause
+     - Fix
+   * - A NAND SR latch loaded the two latch nodes differently depending on the last decision, giving more than 2 mV of
+       hysteresis.
+     - Both nodes are buffered by inv_1 and the result is held in a nor2_1 SR latch.
+   * - Trapezoidal integration rang on the latch nodes and gave wrong decisions.
+     - Gear integration, which the sign-off configuration sets.
+   * - At ff_hot the outer thresholds were pulled in by 3.6 mV, because the input switches opened together with the
+       top-plate switches.
+     - The input switches follow P1 through two inv_1 stages, so the top-plate switches open first.
+   * - With 34 fF input capacitors, a 2 x 2 um input pair and a 2/1 um latch the offset sigma was 8.7 mV.
+     - 43 fF, 2 x 3 um and a 4/2 um latch give 7.2 mV (48 draws at tt).
+   * - The input switch at 1.5/3 um had Ron C of 5.3 ns at ss_cold.
+     - Resized to 2/4 um, 4 ns.
+
+1.4 MDAC, clocks and stage
+--------------------------
+
+The following failures were met on the MDAC, the clock generator and the stage top.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Failure and cause
+     - Fix
+   * - dlygate4sd3_1 stops ngspice at ss, because its 0.42/0.5 um hvt PMOS gets a negative Dsub and Pclm.
+     - The delays do not use it.
+   * - With an ideal amplifier at tt a 20/20 um summing gate gave 0.34 mV of gain error, because its channel charge
+       splits by the level-dependent Ron of the input gates.
+     - The summing gate is kept at its 5 ns minimum and the input gates were enlarged to 80/160 um.
+   * - VCMI is 1.03 to 1.07 V at ss_cold, inside the transmission gate's weak region.
+     - The summing gate is PMOS-heavy at 10/80 um, 4.8 ns at 1.0 V.
+   * - The input gate's Ron C varies by 1.07 ns over 0.55 to 1.05 V at ss_cold, against about 0.5 ns wanted for a 1 MHz
+       sine. The gate's own junction capacitance sets a floor near 0.7 ns at any width.
+     - Not fixed. A bootstrapped input switch is needed; the case stays open for the model.
+   * - In plain ngspice a relative .include in stage1.spice picked up a file of the same name from another included
+       file's folder.
+     - Runs outside signoff use absolute paths.

@@ -80,16 +80,17 @@ that shows the fix. A run listed as open has not been made yet, and the item sta
      - At ss_cold an input switch sized to Ron C = 2 ns at 1.0 V has about 0.1 ns at 0.8 V, so a 1 MHz sine is sampled
        with level-dependent delay (about 0.6 mV rms of distortion) that a held staircase never shows.
      - costs sndr
-     - Input switch sized for small Ron C variation over 0.55 to 1.05 V. The model is to apply the measured delay
-       against level to its sine.
-     - switch sweep (make switches); open for the model
+     - Input switch enlarged to 80/160 um, which brings the variation to 1.07 ns at ss_cold. The gate's junction
+       capacitance sets a floor near 0.7 ns, so a bootstrapped switch or the model's delay against level is still needed.
+     - switch sweep (make switches); open
    * - S2
      - With the flip unit on the output and the DAC units on VCM from the start of p2, the output heads for 4 Vin
        (1.96 V at Vin = 0.49 V) for up to 25 ns, beyond both rails.
      - costs settling
      - Until the DAC enable the outputs stay reset and every bottom plate is disconnected, so the summing nodes float and
        keep their charge. Flip and DAC switches then close together.
-     - stage bench
+     - stage bench. At tt and Vin = 0.49 V the old sequence drove the output to 1.035 V differential (VOUTP 1.137 V,
+       VOUTN 0.084 V, saturated); the new one peaks at the 0.464 V residue with no overshoot.
    * - S3
      - Phase margin and noise are proven only on the schematic, while routing capacitance on the cascode and summing nodes
        can take several degrees.

@@ -13,13 +13,21 @@ XCKB  CK   VSS  VSS  DVDD DVDD CKB  sky130_fd_sc_hd__clkinv_2
 * ------------------------------------------------------------------------------
 * Sampling phase
 * ------------------------------------------------------------------------------
-* P1E rises with P1 and falls two delay blocks earlier (2.0 ns at ff_hot)
+* P1E rises with P1 and falls one delay earlier
 XE    CKB  P2D  VSS  VSS  DVDD DVDD E    sky130_fd_sc_hd__nor2_2
 XEI   E    VSS  VSS  DVDD DVDD EB   sky130_fd_sc_hd__clkinv_2
 XEO   EB   VSS  VSS  DVDD DVDD P1E  sky130_fd_sc_hd__clkinv_4
 XEOB  E    VSS  VSS  DVDD DVDD P1EB sky130_fd_sc_hd__clkinv_4
-XED1  P1E  ED1  VSS  DVDD clockgen_delay
-XED2  ED1  ED   VSS  DVDD clockgen_delay
+
+* Every fixed delay is one RC edge, a poly resistor into a MIM capacitor read
+* by a buffer, because a chain of gates costs the simulator thousands of steps
+* per conversion. A buf_4 drives the resistor so that its own output
+* resistance stays small beside R at ss_cold.
+* 17 kohm and 0.10 pF, P1E leads P1 by 2.9 ns (2.2 ns at ff_hot)
+XEDD  P1E  VSS  VSS  DVDD DVDD EDA  sky130_fd_sc_hd__buf_4
+XEDR  EDA  EDR  VSS  sky130_fd_pr__res_high_po_0p35 l=16
+XEDC  EDR  VSS  sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XEDB  EDR  VSS  VSS  DVDD DVDD ED   sky130_fd_sc_hd__buf_1
 
 * P1 drives 8 input gates and the comparators' samplers, about 1.2 pF on P1
 * and 2.3 pF on P1B. Its edges take 2 to 5 ns, which is harmless because P1E
@@ -32,38 +40,39 @@ XSOB  S    VSS  VSS  DVDD DVDD P1B  sky130_fd_sc_hd__inv_8
 * ------------------------------------------------------------------------------
 * Hold phase
 * ------------------------------------------------------------------------------
-* Each phase waits three delay blocks after the other's buffered output
-* falls, which keeps 2.4 ns without overlap at ff_hot.
 XH    CK   P1D  VSS  VSS  DVDD DVDD H    sky130_fd_sc_hd__nor2_2
 XHI   H    VSS  VSS  DVDD DVDD HB   sky130_fd_sc_hd__clkinv_2
 XHO   HB   VSS  VSS  DVDD DVDD P2   sky130_fd_sc_hd__inv_4
 XHOB  H    VSS  VSS  DVDD DVDD P2B  sky130_fd_sc_hd__inv_4
 
-XPD1  P1   PD1  VSS  DVDD clockgen_delay
-XPD2  PD1  PD2  VSS  DVDD clockgen_delay
-XPD3  PD2  P1D  VSS  DVDD clockgen_delay
+* 31 kohm and 0.10 pF, 3.8 ns from P1 falling to P2 rising (2.9 ns at ff_hot)
+XPDD  P1   VSS  VSS  DVDD DVDD PDA  sky130_fd_sc_hd__buf_4
+XPDR  PDA  PDR  VSS  sky130_fd_pr__res_high_po_0p35 l=30
+XPDC  PDR  VSS  sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XPDB  PDR  VSS  VSS  DVDD DVDD P1D  sky130_fd_sc_hd__buf_1
 
 * ------------------------------------------------------------------------------
 * Strobe and DAC enable
 * ------------------------------------------------------------------------------
-* One line from P2 gives the return to P1 (3 blocks), the strobe (9 blocks,
-* about 7 ns at tt, for the preamplifiers to settle) and the DAC enable (4
-* more, about 3.2 ns at tt, for the latch decision). DEN comes 19.4 ns after
-* P2 at ss_cold. Both gates drop with P2, so STB and DEN fall before P1 rises.
-XQD1  P2   QD1  VSS  DVDD clockgen_delay
-XQD2  QD1  QD2  VSS  DVDD clockgen_delay
-XQD3  QD2  P2D  VSS  DVDD clockgen_delay
-XTD4  P2D  TD4  VSS  DVDD clockgen_delay
-XTD5  TD4  TD5  VSS  DVDD clockgen_delay
-XTD6  TD5  TD6  VSS  DVDD clockgen_delay
-XTD7  TD6  TD7  VSS  DVDD clockgen_delay
-XTD8  TD7  TD8  VSS  DVDD clockgen_delay
-XTD9  TD8  TD   VSS  DVDD clockgen_delay
-XND1  TD   ND1  VSS  DVDD clockgen_delay
-XND2  ND1  ND2  VSS  DVDD clockgen_delay
-XND3  ND2  ND3  VSS  DVDD clockgen_delay
-XND4  ND3  ND   VSS  DVDD clockgen_delay
+* 31 kohm and 0.10 pF, 5.1 ns from P2 falling to P1 rising (4.1 ns at ff_hot)
+XQDD  P2   VSS  VSS  DVDD DVDD QDA  sky130_fd_sc_hd__buf_4
+XQDR  QDA  QDR  VSS  sky130_fd_pr__res_high_po_0p35 l=30
+XQDC  QDR  VSS  sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+XQDB  QDR  VSS  VSS  DVDD DVDD P2D  sky130_fd_sc_hd__buf_1
 
+* 41 kohm and 0.17 pF, STB 7.8 ns after P2 for the preamplifiers (6.3 ns at ff_hot)
+XTDD  P2D  VSS  VSS  DVDD DVDD TDA  sky130_fd_sc_hd__buf_4
+XTDR  TDA  TDR  VSS  sky130_fd_pr__res_high_po_0p35 l=40
+XTDC  TDR  VSS  sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+XTDB  TDR  VSS  VSS  DVDD DVDD TD   sky130_fd_sc_hd__buf_1
+
+* 31 kohm and 0.17 pF, DEN 4.1 ns after STB for the latch (3.3 ns at ff_hot)
+XNDD  TD   VSS  VSS  DVDD DVDD NDA  sky130_fd_sc_hd__buf_4
+XNDR  NDA  NDR  VSS  sky130_fd_pr__res_high_po_0p35 l=30
+XNDC  NDR  VSS  sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+XNDB  NDR  VSS  VSS  DVDD DVDD ND   sky130_fd_sc_hd__buf_1
+
+* Both gates drop with P2, so STB and DEN fall before P1 rises
 XT    P2   TD   VSS  VSS  DVDD DVDD TB   sky130_fd_sc_hd__nand2_2
 XTI   TB   VSS  VSS  DVDD DVDD T    sky130_fd_sc_hd__clkinv_2
 XTO   TB   VSS  VSS  DVDD DVDD STB  sky130_fd_sc_hd__inv_2
@@ -75,23 +84,17 @@ XNI   NB   VSS  VSS  DVDD DVDD N    sky130_fd_sc_hd__clkinv_2
 XNO   NB   VSS  VSS  DVDD DVDD DEN  sky130_fd_sc_hd__inv_4
 XNOB  N    VSS  VSS  DVDD DVDD DENB sky130_fd_sc_hd__inv_4
 
-XW VSS CK CKB E EB S SB H HB T TB N NB ED P1D P2D TD ND clockgen_wires
+XW VSS CK CKB E EB S SB H HB T TB N NB ED P1D P2D TD ND
++ EDA EDR PDA PDR QDA QDR TDA TDR NDA NDR clockgen_wires
 .ends clockgen
-
-* ------------------------------------------------------------------------------
-* Delay block
-* ------------------------------------------------------------------------------
-* Two clkdlybuf4s50 cells, 0.8 ns at tt. dlygate4sd3 is not used because its
-* 0.42/0.5 um hvt PMOS stops ngspice at ss (negative Dsub and Pclm).
-.subckt clockgen_delay A X VSS DVDD
-X1    A    VSS  VSS  DVDD DVDD M    sky130_fd_sc_hd__clkdlybuf4s50_1
-X2    M    VSS  VSS  DVDD DVDD X    sky130_fd_sc_hd__clkdlybuf4s50_1
-.ends clockgen_delay
 
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
+* The delay capacitors' bottom plates sit on VSS, so their substrate
+* parasitic adds no load.
 .subckt clockgen_wires VSS CK CKB E EB S SB H HB T TB N NB ED P1D P2D TD ND
++ EDA EDR PDA PDR QDA QDR TDA TDR NDA NDR
 CCK   CK   VSS 3f
 CCKB  CKB  VSS 2f
 CE    E    VSS 3f
@@ -109,4 +112,14 @@ CP1D  P1D  VSS 2f
 CP2D  P2D  VSS 2f
 CTD   TD   VSS 2f
 CND   ND   VSS 2f
+CEDA  EDA  VSS 1f
+CEDR  EDR  VSS 2f
+CPDA  PDA  VSS 1f
+CPDR  PDR  VSS 2f
+CQDA  QDA  VSS 1f
+CQDR  QDR  VSS 2f
+CTDA  TDA  VSS 1f
+CTDR  TDR  VSS 2f
+CNDA  NDA  VSS 1f
+CNDR  NDR  VSS 2f
 .ends clockgen_wires
