@@ -8,9 +8,10 @@ CORNER  ?= tt
 
 .PHONY: setup stage test signoff bench gmid switches pending clean
 
-# fresh machine
+# fresh machine; matplotlib only draws the datasheet curves
 setup:
 	bash .ci/install
+	$(PYTHON) -m pip install --quiet matplotlib
 
 # main job: the whole stage at one corner, residue error and codes
 stage:

@@ -68,6 +68,12 @@ The following failures were met in the benches and in ngspice.
      - Comparisons use gt.
    * - A supply ramp made the clock generator chatter for about 2,600 time points in the comparators bench.
      - The comparators bench starts from the operating point.
+   * - After the clock generator's delays became single RC edges, the strobe followed a quiet ramp and ngspice crossed
+       about a third of the strobe edges in 0.14 to 0.41 ns steps at reltol 1e-3 with the default chgtol. In one
+       mismatch run at tt a step spanned the whole latch decision and gave a wrong bit 83 mV past the threshold, and
+       wrong bits also showed at ff_hot in the stage and start-up benches.
+     - chgtol=1e-15 keeps every latch regeneration step at 18 ps or less on a 6-conversion cut, for about 30% more CPU
+       time. It is not yet in the stage and start-up decks (see the pending list).
    * - At reltol 1e-4 the stage took about two hours for 35 conversions.
      - reltol 1e-3 with KLU in the stage and startup decks. On a 5-conversion run at tt the residues moved by at most
        0.12 mV, mostly a common offset.
@@ -117,6 +123,12 @@ The following failures were met on the MDAC, the clock generator and the stage t
    * - The input gate's Ron C varies by 1.07 ns over 0.55 to 1.05 V at ss_cold, against about 0.5 ns wanted for a 1 MHz
        sine. The gate's own junction capacitance sets a floor near 0.7 ns at any width.
      - Not fixed. A bootstrapped input switch is needed; the case stays open for the model.
+   * - Each fixed delay of the clock generator was a chain of clkdlybuf4s50 cells, 36 in all, and every edge rippled
+       through up to 26 of them, so ngspice took about 3,700 time points a conversion and the stage run 25 to 35
+       CPU-minutes.
+     - Each delay is now one RC edge, a buf_4 driving a res_high_po into a MIM capacitor read by a buf_1. The clock
+       generator's own deck went from 193 to 33 CPU-seconds at tt, and a stage run from about 25 to 11.6 CPU-minutes,
+       with every timing kept at the three corners.
    * - In plain ngspice a relative .include in stage1.spice picked up a file of the same name from another included
        file's folder.
      - Runs outside signoff use absolute paths.

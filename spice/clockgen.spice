@@ -60,6 +60,9 @@ XQDR  QDA  QDR  VSS  sky130_fd_pr__res_high_po_0p35 l=30
 XQDC  QDR  VSS  sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XQDB  QDR  VSS  VSS  DVDD DVDD P2D  sky130_fd_sc_hd__buf_1
 
+* The strobe follows a quiet RC ramp, so a transient reaches it with long
+* steps. With the default chgtol of 1e-14 a 0.4 ns step can span the whole
+* latch decision and return a wrong bit, so transients must set chgtol=1e-15.
 * 41 kohm and 0.17 pF, STB 7.8 ns after P2 for the preamplifiers (6.3 ns at ff_hot)
 XTDD  P2D  VSS  VSS  DVDD DVDD TDA  sky130_fd_sc_hd__buf_4
 XTDR  TDA  TDR  VSS  sky130_fd_pr__res_high_po_0p35 l=40
