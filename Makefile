@@ -15,8 +15,8 @@ setup:
 
 # main job: the whole stage at one corner, residue error and codes
 stage:
-	$(SIGNOFF) sim $(CONFIG) stage --corner $(CORNER)
-	$(PYTHON) -m crossboost.residue --table build/signoff/stage1.sim.stage/spec/$(CORNER)
+	$(SIGNOFF) sim $(CONFIG) stage --corner $(CORNER) --samples 0
+	$(PYTHON) -m crossboost.residue --table build/signoff/stage1.sim.stage/spec/stage/$(CORNER)
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -26,7 +26,7 @@ signoff:
 
 # one bench at one corner, e.g. make bench BENCH=amp_dc CORNER=ss_cold
 bench:
-	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 gmid:
 	$(PYTHON) -m crossboost.gmid sweep --corner $(CORNER)
