@@ -37,15 +37,21 @@ def errors(rows):
     return [row["vout"] - (4 * row["vin"] - samples.code(row) * row["vref"]) for row in rows]
 
 
-def measure(rows):
-    """Figures of the last POINTS conversions; the ones before them settle the stage."""
+def staircase(rows):
+    """The last POINTS conversions with their errors less the mean, and that mean; earlier ones settle the stage."""
     if len(rows) < POINTS:
         raise samples.SampleError(f"{len(rows)} conversions, the staircase needs {POINTS}")
     ramp = rows[-POINTS:]
     error = errors(ramp)
     offset = sum(error) / len(error)
+    return ramp, [value - offset for value in error], offset
+
+
+def measure(rows):
+    """Figures of the staircase."""
+    ramp, error, offset = staircase(rows)
     return {
-        "residue_err_mv": 1e3 * max(abs(value - offset) for value in error),
+        "residue_err_mv": 1e3 * max(abs(value) for value in error),
         "offset_mv": 1e3 * offset,
         "code_errors": sum(bad_bits(row) > 0 for row in ramp),
         "vref_mv": 1e3 * sum(row["vref"] for row in ramp) / len(ramp),
@@ -55,12 +61,10 @@ def measure(rows):
 
 def table(rows):
     """One line a point of the staircase: Vin, code, output and error after the offset."""
-    ramp = rows[-POINTS:]
-    error = errors(ramp)
-    offset = sum(error) / len(error)
+    ramp, error, _ = staircase(rows)
     lines = [f"{'vin_mv':>8} {'code':>4} {'vout_mv':>9} {'error_mv':>9}"]
     for row, value in zip(ramp, error):
-        lines.append(f"{1e3 * row['vin']:8.1f} {samples.code(row):4d} {1e3 * row['vout']:9.2f} {1e3 * (value - offset):9.3f}")
+        lines.append(f"{1e3 * row['vin']:8.1f} {samples.code(row):4d} {1e3 * row['vout']:9.2f} {1e3 * value:9.3f}")
     return "\n".join(lines)
 
 
