@@ -94,55 +94,66 @@ XW VSS BP0 BP1 BP2 BP3 BN0 BN1 BN2 BN3 SUMP SUMN OUTP OUTN VINP VINN VREFP VREFN
 * MS joins CT to G, and the gate MI lifts CB to the input, so G sits at the
 * input plus the boot charge. The PMOS on CT share its floating n-well.
 *
-* Both edges are ordered by PD, P1B delayed about 4 ns at ss_cold by an RC, so
-* no gate sees more than VDD beyond the edge kicks that P1's own driver
-* shows. When P1 rises, MC holds CB on VSS until G has taken its share of CT,
-* or CB would be pushed below VSS. When P1 falls, X is lifted at once, which
-* parks G, then MC drops CB and CT before MD lets G down, or CT would stand
-* at the input plus VDD over a grounded G. MC's fight with MI
-* starts after P1 has fallen, so the input moves only after every sampler is
-* open. G is down 6.3 ns after P1 falls at ss_cold, 9 ns ahead of DEN.
+* Both edges are ordered by PD, P1B delayed about 4 ns at ss_cold by an RC.
+* When P1 rises, MC holds CB on VSS until G has taken its share of CT, or CB
+* would be pushed below VSS. When P1 falls, X is lifted at once, which parks
+* G, then MC drops CB and CT before MD lets G down, or CT would stand at the
+* input plus VDD over a grounded G. MC's fight with MI starts after P1 has
+* fallen, so the input moves only after every sampler is open. G is below
+* 0.1 V 11.5 ns after P1 falls at ss_cold, 13 ns ahead of DEN.
 .subckt mdac_boost VDD VSS IN G P1 P1B
 * 0.8 pF against about 0.06 pF on G and CT, so G keeps 0.93 of VDD
 XCB   CT   CB   sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * MI only lifts CB and the boot charge above it, so its level-dependent Ron
 * delays G a little and never sets the sample
-XMIN  IN   P1   CB   VSS sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XMIP  IN   P1B  CB   VDD sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMIN  IN   ON   CB   VSS sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMIP  IN   ONB  CB   VDD sky130_fd_pr__pfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
 
-* MS carries G's share, and the lvt ML pulls X down ahead of MI's turn-on
+* MS carries G's share, and the lvt ML pulls X down ahead of MI's turn-on.
+* MU at 1 um holds X on VDD against the kick of ON's edge.
 XMS   G    X    CT   CT  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
-XML   X    P1   CB   VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
-XMU   X    P1   VDD  VDD sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42  ps=1.42
+XML   X    ON   CB   VSS sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XMU   X    ON   VDD  VDD sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
 
 * 13 fF on X, or P1's rising edge kicks X 40 mV above VDD before ML takes it
 XCX   X    VSS  sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 
-* MC sixteen times MD, so CB falls well ahead of G. ME lets G go the moment
+* MC eight times MD, so CB falls well ahead of G. ME lets G go the moment
 * P1 rises, or MD would drain the boot charge while PD is still high. MK
-* keeps MD's drain below VDD.
+* keeps MD's drain below VDD. MK, MD and ME are twice the least size, so G
+* stays on VSS when the DAC units' plates step under the input gates.
 XMC   CB   PD   VSS  VSS sky130_fd_pr__nfet_01v8     w=16   l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMK   G    VDD  K    VSS sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
-XMD   K    PD   J    VSS sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XME   J    P1B  VSS  VSS sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMK   G    VDD  K    VSS sky130_fd_pr__nfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMD   K    PD   J    VSS sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
+XME   J    ONB  VSS  VSS sky130_fd_pr__nfet_01v8     w=2    l=0.15 ad=0.58 as=0.58 pd=4.58  ps=4.58
 
 * recharges CT over P2
 XMT   VDD  G    CT   CT  sky130_fd_pr__pfet_01v8     w=4    l=0.15 ad=1.16 as=1.16 pd=8.58  ps=8.58
 
 * about 60 kohm into 0.05 pF and the gates of MC and MD
-XRD   P1B  PD   VSS  sky130_fd_pr__res_high_po_0p35 l=60
+XRD   ONB  PD   VSS  sky130_fd_pr__res_high_po_0p35 l=60
 XCD   PD   VSS  sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-XW VSS CT CB G X mdac_boost_wires
+* The kit inverters that drive P1 and P1B kick their outputs about 40 mV past
+* the rails at each edge. 20 kohm into 0.13 pF smooths both lines, so no gate
+* here sees more than the supply.
+XRON  P1   ON   VSS  sky130_fd_pr__res_high_po_0p35 l=20
+XCON  ON   VSS  sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XROB  P1B  ONB  VSS  sky130_fd_pr__res_high_po_0p35 l=20
+XCOB  ONB  VSS  sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
+XW VSS CT CB G X ON ONB mdac_boost_wires
 .ends mdac_boost
 
-.subckt mdac_boost_wires VSS CT CB G X
+.subckt mdac_boost_wires VSS CT CB G X ON ONB
 * 2% of the boot capacitor on CB, G's route to four gates
 CCT   CT   VSS 3f
 CCB   CB   VSS 16f
 CG    G    VSS 15f
 CX    X    VSS 1f
+CON   ON   VSS 2f
+CONB  ONB  VSS 2f
 .ends mdac_boost_wires
 
 * ------------------------------------------------------------------------------

@@ -79,8 +79,9 @@ CIB5   IB5   VSS 10f
 * phases across the array and the comparator row
 CP1    P1    VSS 40f
 CP1B   P1B   VSS 40f
-CP1E   P1E   VSS 10f
-CP1EB  P1EB  VSS 10f
+* P1E and P1EB run to the summing-node gates and along the comparator row
+CP1E   P1E   VSS 35f
+CP1EB  P1EB  VSS 35f
 CP2    P2    VSS 30f
 CP2B   P2B   VSS 30f
 CSTB   STB   VSS 25f
