@@ -182,6 +182,30 @@ The following failures were met on the MDAC, the clock generator and the stage t
    * - The stage bench's next stage tracked from CLK falling, as P1E opened the summing nodes, and put 2.3 mV per volt
        of the previous residue into the next one at ff_hot.
      - The next stage tracks from its own p1, a nor of CLK and a 6 ns RC-delayed copy, and still samples as CLK rises.
+   * - The kit inverters that drive P1 and P1B kick their outputs about 40 mV past the rails at each edge, and the
+       booster's gates on those lines passed the supply by 42.5 mV at ss_cold (track bench, commit b867bcb). A PMOS
+       added to take X all the way to CB (X stops a threshold short of CB near 1.05 V) conducted while MU was already
+       lifting X as P1 fell, raised CB and put G at 2.65 V at ff_hot, and was taken out again.
+     - Inside each booster, 20 kohm of res_high_po into 0.13 pF of MIM smooths P1 and P1B, MU is 1 um wide so that ON's
+       edge cannot kick X past VDD, and the G hold path (MK, MD, ME) is twice as wide against the DAC plates' step.
+       The least margin of the supply pin's own peak over any gate-source or gate-drain voltage is +1.8, +1.7 and
+       +0.5 mV at ss_cold, tt and ff_hot (track bench on the files of commit 441560d). The pin rings 9 to 14 mV
+       above the corner's supply at the edges, and MK's gate sits on it.
+   * - At reltol 2e-3 the track bench put G 11 mV below VSS as it was pulled down at ss_cold, against 4 mV at 1e-4, so
+       the gate stress came out 7 mV worse than it is.
+     - The track bench runs at reltol 5e-4, within 1 mV of 1e-4, at 4.2 CPU-minutes a run at ss_cold.
+   * - The track bench fed the MDAC's VCMI through an ideal buffer, because without the amplifier the floating summing
+       nodes dragged the bias block's VCMI from 1.07 to 0.91 V. That drag came from the bench, whose two pins passed
+       each level together, so the input's common mode left VCM.
+     - The bench now holds VINN at 1.6 V less VINP's level, keeps the amplifier, the encoder on a set code and the next
+       stage in place, and reads the outputs. VCMI as each level is sampled moves by 3.7 mV at most (ss_cold). P1's
+       rising edge still kicks it by about 30 mV, which it recovers within p1, and it rises some 40 mV from its
+       operating point over the first conversions, which four settling conversions cover.
+   * - Read late in p2, the comparator's preamplifier inputs gave the same value (0.142 V) for every ramp level and
+       0.31 V for a 20 mV calibrating step, set by the latch's kickback rather than by the input.
+     - The bench reads the preamplifier outputs 0.2 ns before the strobe. The skew against the MDAC is -2.19, 0.31
+       and 0.17 ns at ss_cold, tt and ff_hot, and moves with level by 2.90 ns at ss_cold, where the comparators' input
+       gates are weakest near 0.9 V.
 
    * - Each fixed delay of the clock generator was a chain of clkdlybuf4s50 cells, 36 in all, and every edge rippled
        through up to 26 of them, so ngspice took about 3,700 time points a conversion and the stage run 25 to 35

@@ -132,8 +132,9 @@ that shows the fix. A run listed as open has not been made yet, and the item sta
      - costs sndr and residue_error
      - One booster a side drives four 4/0.15 um lvt NMOS input gates (0.20 to 0.21 kohm at ss_cold). The comparators'
        top plates open on P1E through wider gates.
-     - track bench in CI's sign-off run of commit b867bcb: spread 0.0085 ns at most; skew 0.30, -2.31 and 0.15 ns at
-       tt, ss_cold and ff_hot, for the model
+     - track bench (MDAC, amplifier, encoder on a set code and the bias block's own VCMI, the input's common mode on
+       VCM) on the files of commit 441560d: spread 0.052 ns at most (ss_cold); skew -2.19, 0.31 and 0.17 ns at
+       ss_cold, tt and ff_hot, for the model; every booster gate within the supply pin's peak (+0.5 mV at ff_hot)
    * - D6
      - At ff_hot the residue error grew with the input, 2.8 mV per volt.
      - costs residue_error
