@@ -462,8 +462,9 @@ def document(corners, rows, runs, drawn=()):
         "nominal (no mismatch samples), so a row that the sign-off holds with mismatch is shown against the same "
         "limit on its nominal figure.",
         "",
-        f"Every figure comes from runs at commit {', '.join(commits)}, which signoff labels "
-        f"{' and '.join(netlists)}. "
+        (f"Every figure comes from runs at commit {commits[0]}, which signoff labels " if len(commits) == 1 else
+         f"The figures come from runs at commits {' and '.join(commits)}, each named in its row, which signoff labels ")
+        + f"{' and '.join(netlists)}. "
         + (f"The cells with a layout ({', '.join(drawn)}) are simulated from their extracted netlists and every "
            "other block from its schematic." if drawn else "Every block is simulated from its schematic."),
         "A limit comes from the specification's rows. A stretch bound gates nothing.",

@@ -71,7 +71,7 @@ The sign-off corners tt, ss_cold and ff_hot move process, supply, temperature an
 
 Every bench runs as the specification's rows run it. amp_dc and amp_loop sweep -40, 27 and 125 C at every corner and noise runs at 125 C, so for these the worst figure over the temperatures is given with the temperature where it fell. The comparators and the stage run at the corner's own temperature. Runs are nominal (no mismatch samples), so a row that the sign-off holds with mismatch is shown against the same limit on its nominal figure.
 
-Every figure comes from runs at commit b867bcb, which signoff labels schematic. The cells with a layout (core) are simulated from their extracted netlists and every other block from its schematic.
+The figures come from runs at commits 441560d and b867bcb, each named in its row, which signoff labels schematic. The cells with a layout (core) are simulated from their extracted netlists and every other block from its schematic.
 A limit comes from the specification's rows. A stretch bound gates nothing.
 
 The cancellation is the share of the first stage's output conductance that the cross-coupled pair cancels, taken as 1 - A_plain/A_pair from amp_dc's least gains with and without the pair at one temperature. The first stage latches where it reaches 1.
@@ -475,47 +475,47 @@ The table below gives the figures of track at each crossing against their limits
      - CPU time, min
      - Run
    * - ss_hot_low
-     - 0.007095
+     - 0.01485
      - met
-     - 0.26
-     - ``signoff sim benches/crossings.toml track --corner ss_hot_low --samples 0 -j 1 --out build/crossings/track/ss_hot_low/signoff`` at commit b867bcb
+     - 3.84
+     - ``signoff sim benches/crossings.toml track --corner ss_hot_low --samples 0 -j 1 --out build/crossings/track/ss_hot_low/signoff`` at commit 441560d
    * - ff_hot_low
-     - 0.00404
+     - 0.006875
      - met
-     - 0.26
-     - ``signoff sim benches/crossings.toml track --corner ff_hot_low --samples 0 -j 1 --out build/crossings/track/ff_hot_low/signoff`` at commit b867bcb
+     - 3.98
+     - ``signoff sim benches/crossings.toml track --corner ff_hot_low --samples 0 -j 1 --out build/crossings/track/ff_hot_low/signoff`` at commit 441560d
    * - ff_cold_high
-     - 0.001359
+     - 0.00247
      - met
-     - 0.36
-     - ``signoff sim benches/crossings.toml track --corner ff_cold_high --samples 0 -j 1 --out build/crossings/track/ff_cold_high/signoff`` at commit b867bcb
+     - 5.03
+     - ``signoff sim benches/crossings.toml track --corner ff_cold_high --samples 0 -j 1 --out build/crossings/track/ff_cold_high/signoff`` at commit 441560d
    * - sf_cold
-     - 0.002995
+     - 0.006088
      - met
-     - 0.43
-     - ``signoff sim benches/crossings.toml track --corner sf_cold --samples 0 -j 1 --out build/crossings/track/sf_cold/signoff`` at commit b867bcb
+     - 4.76
+     - ``signoff sim benches/crossings.toml track --corner sf_cold --samples 0 -j 1 --out build/crossings/track/sf_cold/signoff`` at commit 441560d
    * - sf_hot
-     - 0.004365
+     - 0.006987
      - met
-     - 0.32
-     - ``signoff sim benches/crossings.toml track --corner sf_hot --samples 0 -j 1 --out build/crossings/track/sf_hot/signoff`` at commit b867bcb
+     - 4.14
+     - ``signoff sim benches/crossings.toml track --corner sf_hot --samples 0 -j 1 --out build/crossings/track/sf_hot/signoff`` at commit 441560d
    * - fs_cold
-     - 0.003325
+     - 0.001148
      - met
-     - 0.30
-     - ``signoff sim benches/crossings.toml track --corner fs_cold --samples 0 -j 1 --out build/crossings/track/fs_cold/signoff`` at commit b867bcb
+     - 4.89
+     - ``signoff sim benches/crossings.toml track --corner fs_cold --samples 0 -j 1 --out build/crossings/track/fs_cold/signoff`` at commit 441560d
    * - fs_hot
-     - 0.0038
+     - 0.006013
      - met
-     - 0.26
-     - ``signoff sim benches/crossings.toml track --corner fs_hot --samples 0 -j 1 --out build/crossings/track/fs_hot/signoff`` at commit b867bcb
+     - 4.33
+     - ``signoff sim benches/crossings.toml track --corner fs_hot --samples 0 -j 1 --out build/crossings/track/fs_hot/signoff`` at commit 441560d
    * - ss_cold_rclow
-     - 0.03511
+     - 0.08507
      - met
-     - 0.27
-     - ``signoff sim benches/crossings.toml track --corner ss_cold_rclow --samples 0 -j 1 --out build/crossings/track/ss_cold_rclow/signoff`` at commit b867bcb
+     - 4.59
+     - ``signoff sim benches/crossings.toml track --corner ss_cold_rclow --samples 0 -j 1 --out build/crossings/track/ss_cold_rclow/signoff`` at commit 441560d
    * - ff_hot_rchigh
-     - 0.002889
+     - 0.006155
      - met
-     - 0.31
-     - ``signoff sim benches/crossings.toml track --corner ff_hot_rchigh --samples 0 -j 1 --out build/crossings/track/ff_hot_rchigh/signoff`` at commit b867bcb
+     - 4.50
+     - ``signoff sim benches/crossings.toml track --corner ff_hot_rchigh --samples 0 -j 1 --out build/crossings/track/ff_hot_rchigh/signoff`` at commit 441560d

@@ -50,21 +50,24 @@ signoff/pending, which CI prints. The last column names the configuration of the
 | comparator_threshold (8 mismatch samples a corner) | <= 45 mV | 21.5 mV | ff_hot, sample 7 | schematic | stage1 |
 | input_noise | <= 250 uV | 216.0 uV | ff_hot, 125 C | extracted core, .noise plus kT/C | stage1 |
 | stage_decisions (own row, nominal runs) | <= 45 mV | 0 mV (16.7 mV in ff_hot sample 4) | every corner | extracted core | stage1 |
-| track_spread (own row) | <= 0.2 ns | 0.0085 ns | ss_cold | schematic | stage1 |
+| track_spread (own row) | <= 0.2 ns | 0.052 ns | ss_cold | extracted core | stage1 |
 | core DRC (KLayout and Magic), LVS | zero errors, match | zero errors, match | | drawn core | core |
 | sndr, sndr_stretch, dnl, inl, model_agreement | | not built | | | |
 | dec_function, dec_reset, dec_routing, dec_setup, dec_hold | | not built | | | |
 
 Beside the rows, the stage prints Vref at the pins (498.4 to 498.7 mV) and its largest residue (466.1 mV, ff_hot), and
-the track bench prints the comparators' sampling skew against the MDAC for the model: 0.30 ns at tt, 0.15 ns at
-ff_hot and -2.31 ns at ss_cold (comparators first), which moves by 2.61 ns with level at ss_cold. The drawn core is
+the track bench prints the comparators' sampling skew against the MDAC for the model: 0.31 ns at tt, 0.17 ns at
+ff_hot and -2.19 ns at ss_cold (comparators first), which moves by 2.90 ns with level at ss_cold. In the same bench
+every gate-source and gate-drain voltage of the input boosters stays within the supply pin's own peak (0.5 mV to spare
+at ff_hot), and VCMI moves by 3.7 mV at most over the input levels as they are sampled. The drawn core is
 13,985 um2 with 761 fF of extracted wiring. Both planted faults are caught: the PMOS cascodes drawn at 0.28 um by
 dc_gain (0 dB at every corner), and the cascode gates strapped to their own half by the core's LVS.
 
 At the nine crossing corners that the specification's ranges allow beyond these three (doc/crossings.rst, `make
-crossings` on commit b867bcb, nominal, core extracted) every row is met. The least gain is 84.5 dB (ff, 1.98 V, high
-resistors, 125 C), the largest cancellation by the pair 0.84 (ss, 1.62 V, low resistors, 125 C), the least phase
-margin 73.1 degrees and the largest residue error 1.06 mV.
+crossings` on commit b867bcb, and for the track bench on commit 441560d, nominal, core extracted) every row is met.
+The least gain is 84.5 dB (ff, 1.98 V, high resistors, 125 C), the largest cancellation by the pair 0.84 (ss, 1.62 V,
+low resistors, 125 C), the least phase margin 73.1 degrees, the largest residue error 1.06 mV and the largest spread of
+the input track delay 0.085 ns (ss_cold with low resistors and capacitors).
 
 ## 3 Use
 
@@ -102,7 +105,7 @@ faults). .ci/run prints the CPU time of each whole `signoff run`.
 | amp_dc | 0.08 | 21 (9 stage, 3 core, 9 fault) | 1.7 | ss_cold, three temperatures, working tree of b867bcb |
 | amp_loop, three output levels | 1.7 | 9 | 15.4 | ss_cold, three temperatures, the same |
 | noise | 0.08 | 3 | 0.2 | ss_cold, the same |
-| track | 0.30 | 3 | 0.9 | ss_cold, the same |
+| track | 4.2 | 3 | 12.6 | ss_cold, commit 441560d |
 | stage | 10.2 | 15 (3 plain, 12 mismatch) | 153 | ss_cold, commit 28ee1f6 (9.6 at ff_hot) |
 | startup | 4.1 | 3 | 12.3 | ss_cold, working tree of b867bcb |
 | comparators | 1.3 | 24 (mismatch) | 31.2 | ss_cold, the same |
