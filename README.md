@@ -27,7 +27,7 @@ netlist.
 ## 2 Results
 
 The table gives each row of the specification with its worst figure over corners, temperatures and mismatch samples,
-from CI's sign-off runs of commit b867bcb on a clean clone (`signoff run signoff/stage1.toml`, SIGNOFF OPEN, and
+from CI's sign-off runs of commit cb06c84 on a clean clone (`signoff run signoff/stage1.toml`, SIGNOFF OPEN, and
 `signoff run signoff/core.toml`, SIGNOFF PASS). In every bench that instantiates the core (amplifier and CMFB) the core
 is its netlist extracted from the drawn layout, and the other blocks are schematics with estimated wire loads, so
 "extracted core" below means the extracted core inside an otherwise schematic bench. The gain without the pair comes
@@ -42,14 +42,14 @@ signoff/pending, which CI prints. The last column names the configuration of the
 | dc_gain_without_pair | none | 84.5 to 97.5 dB | every corner | schematic | stage1 |
 | phase_margin (least of 0 and +-0.4 V residue) | >= 55 deg | 76.0 deg | ff_hot, 125 C | extracted core | stage1 |
 | cm_phase_margin | >= 45 deg | 90.8 deg | ff_hot, 125 C | extracted core | stage1 |
-| function_tt (residue error) | <= 3 mV | 0.837 mV | tt | extracted core | stage1 |
-| function_corners | <= 3 mV | 1.150 mV | ff_hot | extracted core | stage1 |
-| residue_error (4 mismatch samples a corner) | <= 3 mV | 2.424 mV | ff_hot, sample 2 | extracted core | stage1 |
-| power | <= 5 mW | 1.217 mW | tt | extracted core | stage1 |
-| startup | <= 10 cycles | 2 cycles | every corner | extracted core | stage1 |
+| function_tt (residue error) | <= 3 mV | 0.848 mV | tt | extracted core | stage1 |
+| function_corners | <= 3 mV | 1.219 mV | ff_hot | extracted core | stage1 |
+| residue_error (4 mismatch samples a corner) | <= 3 mV | 2.013 mV | ff_hot, sample 2 | extracted core | stage1 |
+| power | <= 5 mW | 1.229 mW | tt | extracted core | stage1 |
+| startup | <= 10 cycles | 2 cycles | tt and ff_hot (1 at ss_cold) | extracted core | stage1 |
 | comparator_threshold (8 mismatch samples a corner) | <= 45 mV | 21.5 mV | ff_hot, sample 7 | schematic | stage1 |
 | input_noise | <= 250 uV | 216.0 uV | ff_hot, 125 C | extracted core, .noise plus kT/C | stage1 |
-| stage_decisions (own row, nominal runs) | <= 45 mV | 0 mV (16.7 mV in ff_hot sample 4) | every corner | extracted core | stage1 |
+| stage_decisions (own row, nominal runs) | <= 45 mV | 0 mV (14.9 mV in ss_cold sample 4) | every corner | extracted core | stage1 |
 | track_spread (own row) | <= 0.2 ns | 0.052 ns | ss_cold | extracted core | stage1 |
 | core DRC (KLayout and Magic), LVS | zero errors, match | zero errors, match | | drawn core | core |
 | sndr, sndr_stretch, dnl, inl, model_agreement | | not built | | | |
@@ -106,12 +106,12 @@ faults). .ci/run prints the CPU time of each whole `signoff run`.
 | amp_loop, three output levels | 1.7 | 9 | 15.4 | ss_cold, three temperatures, the same |
 | noise | 0.08 | 3 | 0.2 | ss_cold, the same |
 | track | 4.2 | 3 | 12.6 | ss_cold, commit 441560d |
-| stage | 10.2 | 15 (3 plain, 12 mismatch) | 153 | ss_cold, commit 28ee1f6 (9.6 at ff_hot) |
-| startup | 4.1 | 3 | 12.3 | ss_cold, working tree of b867bcb |
+| stage | 12.9 | 15 (3 plain, 12 mismatch) | 194 | ss_cold, commit cb06c84 (11.4 for the deck of commit 2e2bb7c, measured beside it) |
+| startup | 5.0 | 3 | 15.0 | ss_cold, commit cb06c84 |
 | comparators | 1.3 | 24 (mismatch) | 31.2 | ss_cold, the same |
 | core DRC, LVS, extraction, layout fault | | 1 | 0.5 | CI's core run |
-| Sum of the above | | | 214 | |
-| CI, whole (both `signoff run`) | | | 200.6 | CI on a clean clone, commit b867bcb: user plus system of each run, 35 minutes on eight cores shared with other runs |
+| Sum of the above | | | 272 | |
+| CI, whole (both `signoff run`) | | | 259.0 | CI on a clean clone, commit cb06c84: user plus system of each run, 35 minutes on eight otherwise idle cores |
 
 The stage run misses its 5 CPU-minute target after three recorded attempts, and with it the whole CI misses the 160
 CPU-minutes aimed at. Its time goes where latches, gates and switches move. A profile of six conversions at tt (commit
@@ -135,9 +135,12 @@ The attempts, each on the stage's run deck:
    CPU-seconds), but 16 wrong codes at ff_hot, so reltol stays at 1e-3.
 
 The bootstrapped input switches, the wider flip gates and the comparators' wider sampling gates came after the second
-attempt and gave back part of it: a stage run takes 10.2 CPU-minutes at ss_cold and 9.6 at ff_hot (commit 28ee1f6).
-Two cores give 240 CPU-minutes in CI's 120, so CI's 201 CPU-minutes (against 160 aimed at and the plan's 180) fit
-them only if the runs pack well; eight cores finish in about 35 minutes.
+attempt and gave back part of it, and the smoothed booster clocks, the heavier P1E wiring and the track bench with the
+amplifier in its loop (4.2 CPU-minutes a run at reltol 5e-4, against 0.3 before) added more. CPU time on this machine
+also moves between measurements by more than a tenth: the stage deck of commit 2e2bb7c took 11.4 CPU-minutes at
+ss_cold beside the one of commit cb06c84, where it had taken 10.2 earlier. CI took 259 CPU-minutes on commit cb06c84,
+against 160 aimed at and the plan's 180. Eight cores finish it in 35 minutes, but a two-core machine would need about
+130 minutes, past the 120 in which a CI run must finish.
 
 ## 6 Documents
 
