@@ -8,7 +8,7 @@ track: input track delay against level and sub-ADC sampling skew
 
 * The comparator's decision is not read, so the default chgtol serves. The
 * gate stress is a few mV against the supply, which at reltol 2e-3 came out
-* up to 7 mV too high at ss_cold against 1e-4, and within 1 mV at 5e-4.
+* up to 9 mV too high at ss_cold against 1e-4, and within 1 mV at 5e-4.
 .options reltol=5e-4 klu
 
 * ------------------------------------------------------------------------------

@@ -192,7 +192,7 @@ The following failures were met on the MDAC, the clock generator and the stage t
        +0.5 mV at ss_cold, tt and ff_hot (track bench on the files of commit 441560d). The pin rings 9 to 14 mV
        above the corner's supply at the edges, and MK's gate sits on it.
    * - At reltol 2e-3 the track bench put G 11 mV below VSS as it was pulled down at ss_cold, against 4 mV at 1e-4, so
-       the gate stress came out 7 mV worse than it is.
+       the gate stress came out 9 mV worse than it is.
      - The track bench runs at reltol 5e-4, within 1 mV of 1e-4, at 4.2 CPU-minutes a run at ss_cold.
    * - The track bench fed the MDAC's VCMI through an ideal buffer, because without the amplifier the floating summing
        nodes dragged the bias block's VCMI from 1.07 to 0.91 V. That drag came from the bench, whose two pins passed
