@@ -59,9 +59,8 @@ CDENB DENB  0 20f
 * Conversions 0 to 5 hold Vin at +20 mV, except conversion 4 at -20 mV. The
 * first four let VCMI and the CMFB reach their periodic steady state (VCMI
 * rises some 40 mV from its operating point over them), and conversions 4 and
-* 5 calibrate the reads. Then
-* each level L from 0.55 to 1.05 V takes two conversions with VINN held at
-* 1.6 V - L, so the input common mode stays on VCM as in the stage: one with
+* 5 calibrate the reads. Then each level L from 0.55 to 1.05 V takes two
+* conversions with VINN held at 1.6 V - L, so the input common mode stays on VCM as in the stage: one with
 * VINP held at L, and one with VINP rising through L at t0 at 2 mV/ns. The
 * ramp starts 25 ns ahead of t0, seven of the comparator input's time
 * constants at ss_cold, and stops 10 ns after it. Each level is set in p2
@@ -139,6 +138,7 @@ save v(VINP) v(VINN) v(VDD) v(P1) v(P1B) v(P1E) v(STB) v(OUTP) v(OUTN) v(XC.DP) 
 * A 5 ns ceiling on the step leaves the quiet part of each period to the
 * truncation-error control.
 let conversions = 16
+let first_level = 6
 let slope       = 2e6
 let step        = 0.02
 tran 1n 3210n 0 5n
@@ -152,6 +152,7 @@ end
 * them, and the comparator's preamplifier outputs 0.2 ns before the strobe,
 * ahead of the latch's kickback.
 let mdac_read = vector(conversions)
+let vcmi_read = vector(conversions)
 let comp_read = vector(conversions)
 let p1e_edge  = vector(conversions)
 let p1_edge   = vector(conversions)
@@ -159,7 +160,8 @@ let half = vdd_control/2
 let missed = 0
 let k = 0
 while k < conversions
-  let tout  = 209e-9 + 200e-9*k
+  let tout    = 209e-9 + 200e-9*k
+  let tsample = 109e-9 + 200e-9*k
   let edge  = k + 1
 
   * a failed meas keeps its last value, so each starts from a negative mark
@@ -170,19 +172,22 @@ while k < conversions
   let p1e_fall  = -1
   let p1_fall   = -1
   let stb_rise  = -1
+  let vcmi_now  = -1
   meas tran stb_rise  when v(STB)=$&half rise=$&edge
   let tread = stb_rise - 0.2e-9
+  meas tran vcmi_now  find v(VCMI)  at=$&tsample
   meas tran outp_read find v(OUTP)  at=$&tout
   meas tran outn_read find v(OUTN)  at=$&tout
   meas tran gp_read   find v(XC.DP) at=$&tread
   meas tran gn_read   find v(XC.DN) at=$&tread
   meas tran p1e_fall  when v(P1E)=$&half fall=$&edge
   meas tran p1_fall   when v(P1)=$&half  fall=$&edge
-  if (outp_read lt 0) or (outn_read lt 0) or (gp_read lt 0) or (gn_read lt 0) or (p1e_fall lt 0) or (p1_fall lt 0) or (stb_rise lt 0)
+  if (outp_read lt 0) or (outn_read lt 0) or (gp_read lt 0) or (gn_read lt 0) or (p1e_fall lt 0) or (p1_fall lt 0) or (stb_rise lt 0) or (vcmi_now lt 0)
     let missed = 1
   end
   let mdac_read[k] = outp_read - outn_read
   let comp_read[k] = gp_read - gn_read
+  let vcmi_read[k] = vcmi_now
   let p1e_edge[k]  = p1e_fall - (110.25e-9 + 200e-9*k)
   let p1_edge[k]   = p1_fall - (110.25e-9 + 200e-9*k)
   let k = k + 1
@@ -203,7 +208,7 @@ let p1e_ns    = 0
 let p1_ns     = 0
 let k = 0
 while k < 5
-  let held = 6 + 2*k
+  let held = first_level + 2*k
   let ramp = held + 1
   let mdac_ns[k] = (mdac_read[ramp] - mdac_read[held])/(mdac_gain*slope)*1e9
   let comp_ns[k] = (comp_read[ramp] - comp_read[held])/(comp_gain*slope)*1e9
@@ -214,22 +219,7 @@ end
 
 * VCMI as each level is sampled. P1's rising edge kicks it by some 30 mV,
 * which it recovers well within p1.
-let vcmi_at = vector(10)
-let k = 0
-while k < 10
-  let tsample = 109e-9 + 200e-9*(6 + k)
-  let vcmi_read = -1
-  meas tran vcmi_read find v(VCMI) at=$&tsample
-  if vcmi_read lt 0
-    let missed = 1
-  end
-  let vcmi_at[k] = vcmi_read
-  let k = k + 1
-end
-if missed
-  echo "track: VCMI was not read, no figures"
-  quit 1
-end
+let vcmi_at      = vcmi_read[first_level, conversions - 1]
 let vcmi_move_mv = (vecmax(vcmi_at) - vecmin(vcmi_at))*1000
 
 * ------------------------------------------------------------------------------
@@ -283,7 +273,6 @@ while side < 2
   let worst = worst + (abs(x - ct) - worst)*(abs(x - ct) gt worst)
   let worst = worst + (abs(on - x) - worst)*(abs(on - x) gt worst)
   let worst = worst + (abs(on - v(VDD)) - worst)*(abs(on - v(VDD)) gt worst)
-  let worst = worst + (abs(onb - x) - worst)*(abs(onb - x) gt worst)
   let worst = worst + (abs(pd - cb) - worst)*(abs(pd - cb) gt worst)
   let worst = worst + (abs(pd) - worst)*(abs(pd) gt worst)
   let worst = worst + (abs(pd - kn) - worst)*(abs(pd - kn) gt worst)

@@ -94,7 +94,7 @@ XW VSS BP0 BP1 BP2 BP3 BN0 BN1 BN2 BN3 SUMP SUMN OUTP OUTN VINP VINN VREFP VREFN
 * MS joins CT to G, and the gate MI lifts CB to the input, so G sits at the
 * input plus the boot charge. The PMOS on CT share its floating n-well.
 *
-* Both edges are ordered by PD, P1B delayed about 4 ns at ss_cold by an RC.
+* Both edges are ordered by PD, ONB delayed about 4 ns at ss_cold by an RC.
 * When P1 rises, MC holds CB on VSS until G has taken its share of CT, or CB
 * would be pushed below VSS. When P1 falls, X is lifted at once, which parks
 * G, then MC drops CB and CT before MD lets G down, or CT would stand at the
