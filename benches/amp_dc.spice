@@ -98,6 +98,12 @@ let vi  = 1e-3*v(ctl)
 let vo2 = v(outp2) - v(outn2)
 let vi2 = 1e-3*v(ctl2)
 
+* both curves, for the pipeline model and the datasheet
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata amp_dc_curve.txt vo vi vo2 vi2
+
 * ------------------------------------------------------------------------------
 * Least signed incremental gain over +-0.5 V
 * ------------------------------------------------------------------------------

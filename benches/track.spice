@@ -127,7 +127,7 @@ XC VDD 0 VINP VINN CREFP CREFN P1E P1EB P1L P1LB P2 P2B STB C CB IB0 VBI compara
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
-save v(VINP) v(VINN) v(VDD) v(P1) v(P1B) v(P1E) v(STB) v(OUTP) v(OUTN) v(XC.DP) v(XC.DN) v(VCMI)
+save v(VINP) v(VINN) v(VREFP) v(VREFN) v(VDD) v(P1) v(P1B) v(P1E) v(STB) v(OUTP) v(OUTN) v(XC.DP) v(XC.DN) v(VCMI)
 + v(DVDD) v(XG.SB) v(XM.GATEP) v(XM.XBP.CT) v(XM.XBP.CB) v(XM.XBP.X) v(XM.XBP.K) v(XM.XBP.J)
 + v(XM.XBP.PD) v(XM.XBP.ON) v(XM.XBP.ONB)
 + v(XM.BP0) v(XM.BP1) v(XM.BP2) v(XM.BP3)
@@ -156,6 +156,8 @@ let vcmi_read = vector(conversions)
 let comp_read = vector(conversions)
 let p1e_edge  = vector(conversions)
 let p1_edge   = vector(conversions)
+let vin_read  = vector(conversions)
+let vref_read = vector(conversions)
 let half = vdd_control/2
 let missed = 0
 let k = 0
@@ -173,21 +175,31 @@ while k < conversions
   let p1_fall   = -1
   let stb_rise  = -1
   let vcmi_now  = -1
+  let vinp_read = -1
+  let vinn_read = -1
+  let refp_read = -1
+  let refn_read = -1
   meas tran stb_rise  when v(STB)=$&half rise=$&edge
   let tread = stb_rise - 0.2e-9
   meas tran vcmi_now  find v(VCMI)  at=$&tsample
   meas tran outp_read find v(OUTP)  at=$&tout
   meas tran outn_read find v(OUTN)  at=$&tout
+  meas tran vinp_read find v(VINP)  at=$&tsample
+  meas tran vinn_read find v(VINN)  at=$&tsample
+  meas tran refp_read find v(VREFP) at=$&tout
+  meas tran refn_read find v(VREFN) at=$&tout
   meas tran gp_read   find v(XC.DP) at=$&tread
   meas tran gn_read   find v(XC.DN) at=$&tread
   meas tran p1e_fall  when v(P1E)=$&half fall=$&edge
   meas tran p1_fall   when v(P1)=$&half  fall=$&edge
-  if (outp_read lt 0) or (outn_read lt 0) or (gp_read lt 0) or (gn_read lt 0) or (p1e_fall lt 0) or (p1_fall lt 0) or (stb_rise lt 0) or (vcmi_now lt 0)
+  if (outp_read lt 0) or (outn_read lt 0) or (gp_read lt 0) or (gn_read lt 0) or (p1e_fall lt 0) or (p1_fall lt 0) or (stb_rise lt 0) or (vcmi_now lt 0) or (vinp_read lt 0) or (vinn_read lt 0) or (refp_read lt 0) or (refn_read lt 0)
     let missed = 1
   end
   let mdac_read[k] = outp_read - outn_read
   let comp_read[k] = gp_read - gn_read
   let vcmi_read[k] = vcmi_now
+  let vin_read[k]  = vinp_read - vinn_read
+  let vref_read[k] = refp_read - refn_read
   let p1e_edge[k]  = p1e_fall - (110.25e-9 + 200e-9*k)
   let p1_edge[k]   = p1_fall - (110.25e-9 + 200e-9*k)
   let k = k + 1
@@ -318,6 +330,45 @@ echo "skew_ns = $&skew_ns"
 echo "skew_spread_ns = $&skew_spread_ns"
 echo "stress_margin_mv = $&stress_margin_mv"
 echo "vcmi_move_mv = $&vcmi_move_mv"
+
+* ------------------------------------------------------------------------------
+* Held conversions and the output's settling, for the pipeline model
+* ------------------------------------------------------------------------------
+* The two calibrating conversions and the held one of each level, with the
+* code that the bench sets. The output is written over the whole run.
+compose held_at values 4 5 6 8 10 12 14
+let held_code = vector(7)*0
+let held_code[2] = -3
+let held_code[3] = -2
+let held_code[5] = 2
+let held_code[6] = 3
+let held_vin  = vector(7)
+let held_vout = vector(7)
+let held_vref = vector(7)
+let k = 0
+while k < 7
+  let n = held_at[k]
+  let held_vin[k]  = vin_read[n]
+  let held_vout[k] = mdac_read[n]
+  let held_vref[k] = vref_read[n]
+  let k = k + 1
+end
+let vout_pins = v(OUTP) - v(OUTN)
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+wrdata track_output.txt vout_pins
+set waves = $curplot
+setplot new
+let conversion = {$waves}.held_at
+let vin  = {$waves}.held_vin
+let vout = {$waves}.held_vout
+let vref = {$waves}.held_vref
+let code = {$waves}.held_code
+setscale conversion
+wrdata track_held.txt vin vout vref code
+setplot $waves
+
 let peak_mv = (supply_peak - vdd_control)*1000
 echo "supply peak $&peak_mv mV over the corner's value"
 echo "P1 driver margin over its own gate-drain voltage $&driver_mv mV"

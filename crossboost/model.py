@@ -71,6 +71,8 @@ class Amplifier:
         final = np.asarray(final, dtype=float)
         if self.tau_s <= 0 or math.isinf(self.settle_s):
             return final
+        if math.isinf(self.slew_v_per_s):
+            return final * (1 - np.exp(-self.settle_s / self.tau_s))
         step = np.abs(final)
         knee = self.slew_v_per_s * self.tau_s
         slewing = np.where(step > knee, (step - knee) / self.slew_v_per_s, 0.0)
@@ -87,10 +89,9 @@ class Stage:
     offsets_v: np.ndarray = None
     noise_v: float = 0.0
     amplifier: Amplifier = field(default_factory=Amplifier)
-    injection: np.ndarray = field(default_factory=lambda: np.zeros(1))
+    injection: np.ndarray = field(default_factory=lambda: np.zeros(3))
     mdac_delay: tuple = None
     comparator_delay: tuple = None
-    residue_sign: float = 1.0
 
     def thresholds(self):
         if self.flash:
@@ -106,10 +107,17 @@ class Stage:
         """D from -3 to +3: ones in the thermometer code less 3."""
         return bits.sum(axis=1) - 3
 
-    def residue(self, v, code):
-        """Residue at the read: the amplifier's charge balance on 4 v - D Vref, plus injection."""
-        ideal = STAGE_GAIN * np.asarray(v, dtype=float) - self.residue_sign * code * self.vref
-        final = self.amplifier.static(ideal) + np.polyval(self.injection, v)
+    def residue(self, v, code, vref=None):
+        """Residue at the read: the amplifier's charge balance on 4 v - D Vref, plus injection.
+
+        The switches' charge is a constant plus terms in the output (the flip switch) and in the
+        input (the sampling switch): q0 + q1 (4 v - D Vref) + q2 v.
+        """
+        vref = self.vref if vref is None else np.asarray(vref, dtype=float)
+        v = np.asarray(v, dtype=float)
+        ideal = STAGE_GAIN * v - code * vref
+        constant, per_output, per_input = self.injection
+        final = self.amplifier.static(ideal) + constant + per_output * ideal + per_input * v
         return self.amplifier.settled(final)
 
 

@@ -80,10 +80,38 @@ def expand(path, supplied=frozenset(), root=ROOT, _seen=None):
     return _without("\n".join(lines), supplied)
 
 
+def kit_library():
+    """The kit's SPICE netlist of the sky130_fd_sc_hd standard cells."""
+    kit = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / os.environ.get("PDK", "sky130A")
+    return kit / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+
+
+def kit_cells(names, library=None):
+    """The kit's definitions of the named standard cells."""
+    library = Path(library) if library else kit_library()
+    if not library.is_file():
+        raise SimulationError(f"{library}: no standard-cell netlist")
+    wanted, found, lines, keeping = {name.lower() for name in names}, set(), [], False
+    for line in library.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and words[1].lower() in wanted:
+            keeping = True
+            found.add(words[1].lower())
+        if keeping:
+            lines.append(line)
+        if keeping and words and words[0].lower() == ".ends":
+            keeping = False
+    missing = wanted - found
+    if missing:
+        raise SimulationError(f"{library} has no {', '.join(sorted(missing))}")
+    return "\n".join(lines)
+
+
 def bench_deck(path, header, netlist, root=ROOT):
     """A bench deck made whole for a plain ngspice run: the corner's header, the cells' netlist, then the deck.
 
-    The deck's first line stays its title.
+    The deck's first line stays its title. Standard cells that the deck instantiates and the
+    netlist lacks (the loads' clock buffers) come from the kit.
     """
     header, netlist = Path(header), Path(netlist)
     for given in (header, netlist):
@@ -93,7 +121,11 @@ def bench_deck(path, header, netlist, root=ROOT):
     body = expand(path, supplied, root).splitlines()
     if not body:
         raise SimulationError(f"{path}: empty deck")
-    return "\n".join([body[0], f".include {header}", f".include {netlist}"] + body[1:]) + "\n"
+    used = {word.lower() for line in body if line[:1] in "xX" for word in line.split()
+            if word.lower().startswith("sky130_fd_sc_hd__")}
+    missing = used - supplied - subcircuits("\n".join(body))
+    extra = [kit_cells(missing)] if missing else []
+    return "\n".join([body[0], f".include {header}", f".include {netlist}"] + extra + body[1:]) + "\n"
 
 
 # ------------------------------------------------------------------------------
