@@ -19,7 +19,16 @@ SPICEINIT = (
     "set ngbehavior=hsa\n"
 )
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*"
+                    r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?|[-+]?nan|[-+]?inf)\s*$", re.IGNORECASE)
+
+# ngspice goes on after these with rc 0: a line it could not read is dropped,
+# and a control command or vector it does not know prints nothing. A figure
+# line such as 'error_mv = 0.4' must not count as an error.
+FAILURE = re.compile(r"^\s*(?:pp)?error\b(?!\s*=)"
+                     r"|is not a valid .* line"
+                     r"|no such command available"
+                     r"|is not available or has zero length", re.IGNORECASE)
 
 
 class SimulationError(RuntimeError):
@@ -41,6 +50,7 @@ def subcircuits(text):
 
 def _without(text, names):
     """The text less every subcircuit named in names."""
+    names = {name.lower() for name in names}
     kept, skipping = [], False
     for line in text.splitlines():
         words = line.split()
@@ -70,7 +80,7 @@ def expand(path, supplied=frozenset(), root=ROOT, _seen=None):
     lines = []
     for line in path.read_text().splitlines():
         words = line.split()
-        if words and words[0].lower() == ".include":
+        if words and words[0].lower() in (".include", ".inc"):
             target = " ".join(words[1:]).strip("'\"").replace("$ROOT", str(root))
             target = Path(target) if os.path.isabs(target) else path.parent / target
             lines.append(f"* {line.strip()}")
@@ -112,7 +122,8 @@ def printed(log):
 def run(deck, folder, name, outputs=()):
     """Run one deck in folder (written as NAME.spice, logged to NAME.log) and return its log.
 
-    Fails when ngspice exits non-zero, reports an error, or leaves out one of the output files.
+    Fails when ngspice exits non-zero, reports an error, drops a line it cannot read, or leaves
+    out one of the output files.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -126,7 +137,7 @@ def run(deck, folder, name, outputs=()):
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited with {result.returncode} on {folder / name}.spice")
-    errors = [line for line in log.splitlines() if line.lower().startswith("error")]
+    errors = [line.strip() for line in log.splitlines() if FAILURE.search(line)]
     if errors:
         raise SimulationError(f"{folder / name}.spice: {errors[0]}")
     missing = [output for output in outputs if not (folder / output).is_file()]
@@ -138,6 +149,14 @@ def run(deck, folder, name, outputs=()):
 # ------------------------------------------------------------------------------
 # Tables
 # ------------------------------------------------------------------------------
+def _is_number(word):
+    try:
+        float(word)
+    except ValueError:
+        return False
+    return True
+
+
 def read_table(path, columns=(), delimiter=None, comment="#", least_rows=1):
     """Header names (lower case) and rows of floats from a table with one header line.
 
@@ -156,6 +175,8 @@ def read_table(path, columns=(), delimiter=None, comment="#", least_rows=1):
         return [word.strip() for word in line.split(delimiter)]
 
     header = [name.lower() for name in split(lines[0][1])]
+    if all(map(_is_number, header)):
+        raise TableError(f"{path}:{lines[0][0]}: no header line")
     missing = [name for name in columns if name.lower() not in header]
     if missing:
         raise TableError(f"{path}: header lacks {', '.join(missing)}")
