@@ -7,10 +7,11 @@ import argparse
 import concurrent.futures
 import math
 import os
-import subprocess
 import sys
 from dataclasses import dataclass
 from pathlib import Path
+
+from crossboost import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE_DIR = ROOT / "build" / "gmid"
@@ -47,7 +48,7 @@ MAGIC = "# crossboost gm/ID table"
 ENGINE_PARAMETERS = ("gm", "gds", "id", "cgg", "vdsat", "vth")
 
 
-class TableError(ValueError):
+class TableError(ngspice.TableError):
     """A gm/ID table that is missing, garbled or truncated."""
 
 
@@ -102,12 +103,10 @@ def sweep_deck(device, corner):
 
 
 def _read_engine_output(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-        data = [[float(cell) for cell in line.split()] for line in handle if line.strip()]
-    if len(data) < 2 or any(len(row) != len(names) for row in data):
-        raise RuntimeError(f"{path}: unexpected ngspice output")
-    return names, data
+    try:
+        return ngspice.read_table(path, least_rows=2)
+    except ngspice.TableError as error:
+        raise ngspice.SimulationError(f"unexpected ngspice output: {error}") from None
 
 
 def _table_rows(device, names, data):
@@ -154,17 +153,12 @@ def write_table(path, device, corner, rows):
 def sweep_one(device, corner, directory=TABLE_DIR):
     """Sweep one device at one corner with ngspice and write its table."""
     work = Path(directory) / "work" / f"{device}_{corner}"
-    work.mkdir(parents=True, exist_ok=True)
-    (work / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\n")
-    (work / "sweep.spice").write_text(sweep_deck(device, corner))
-    output = work / "sweep.txt"
-    output.unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", "sweep.spice"], cwd=work,
-                            capture_output=True, text=True)
-    (work / "sweep.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not output.exists():
-        raise RuntimeError(f"ngspice failed for {device} at {corner}, see {work / 'sweep.log'}")
-    names, data = _read_engine_output(output)
+    try:
+        ngspice.run(sweep_deck(device, corner), work, "sweep", outputs=("sweep.txt",))
+    except ngspice.SimulationError as error:
+        raise ngspice.SimulationError(f"ngspice failed for {device} at {corner}, see {work / 'sweep.log'}: "
+                                      f"{error}") from None
+    names, data = _read_engine_output(work / "sweep.txt")
     path = table_path(device, corner, directory)
     write_table(path, device, corner, _table_rows(device, names, data))
     return path
@@ -266,23 +260,16 @@ def read_table(path):
     for key in ("device", "corner", "rows"):
         if key not in fields:
             raise TableError(f"{path}: header lacks {key}")
-    if tuple(lines[2].split(",")) != COLUMNS:
-        raise TableError(f"{path}: columns are {lines[2]!r}")
 
-    rows = []
-    for number, line in enumerate(lines[3:], start=4):
-        cells = line.split(",")
-        if len(cells) != len(COLUMNS):
-            raise TableError(f"{path}:{number}: {len(cells)} fields")
-        try:
-            values = [float(cell) for cell in cells]
-        except ValueError as error:
-            raise TableError(f"{path}:{number}: {error}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise TableError(f"{path}:{number}: value not finite")
+    try:
+        header, rows = ngspice.read_table(path, COLUMNS, delimiter=",")
+    except ngspice.TableError as error:
+        raise TableError(str(error)) from None
+    if tuple(header) != COLUMNS:
+        raise TableError(f"{path}: columns are {','.join(header)!r}")
+    for number, values in enumerate(rows, start=4):
         if min(values[2], values[3], values[5]) <= 0:
             raise TableError(f"{path}:{number}: current, gm/ID and fT must be positive")
-        rows.append(values)
     if len(rows) != int(fields["rows"]):
         raise TableError(f"{path}: {len(rows)} rows, header says {fields['rows']}")
     return Table(fields["device"], fields["corner"], rows)

@@ -3,13 +3,14 @@
 # ==============================================================================
 """Tables that the stage and start-up benches write with wrdata, one row per conversion."""
 
-import math
 from pathlib import Path
+
+from crossboost import ngspice
 
 COLUMNS = ("time", "vin", "vout", "vref", "t0", "t1", "t2", "t3", "t4", "t5")
 
 
-class SampleError(ValueError):
+class SampleError(ngspice.TableError):
     """A sample table that is missing, garbled or too short to measure."""
 
 
@@ -18,27 +19,16 @@ def read(path, columns=COLUMNS):
     path = Path(path)
     if not path.is_file():
         raise SampleError(f"{path}: no such sample table")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise SampleError(f"{path}: empty")
-
-    header = [name.lower() for name in lines[0]]
-    missing = [name for name in columns if name not in header]
-    if missing:
-        raise SampleError(f"{path}: header lacks {', '.join(missing)}")
+    try:
+        header, table = ngspice.read_table(path, columns)
+    except ngspice.TableError as error:
+        raise SampleError(str(error)) from None
 
     rows = []
-    for number, words in enumerate(lines[1:], start=2):
-        if len(words) != len(header):
-            raise SampleError(f"{path}:{number}: {len(words)} fields where the header has {len(header)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise SampleError(f"{path}:{number}: not a number in {' '.join(words)}") from None
-        if not all(map(math.isfinite, values)):
-            raise SampleError(f"{path}:{number}: a value is not finite")
+    bits = [name for name in columns if name[0] == "t" and name[1:].isdigit()]
+    for number, values in enumerate(table, start=2):
         row = dict(zip(header, values))
-        for bit in (name for name in columns if name[0] == "t" and name[1:].isdigit()):
+        for bit in bits:
             if row[bit] not in (0.0, 1.0):
                 raise SampleError(f"{path}:{number}: {bit} is {row[bit]}, not 0 or 1")
         rows.append({name: row[name] for name in columns})

@@ -10,13 +10,13 @@ at ss_cold and ff_hot. Ron C uses the capacitance that the gate charges.
 """
 
 import argparse
-import math
 import os
-import subprocess
 import sys
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
+
+from crossboost import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 PLOT = ROOT / "doc" / "switch_ron.png"
@@ -67,7 +67,7 @@ START, STOP = 0.3, 1.2
 PROBE = 1e-3  # V across each gate
 
 
-class SwitchTableError(ValueError):
+class SwitchTableError(ngspice.TableError):
     """A resistance table that is missing, garbled or empty."""
 
 
@@ -117,25 +117,16 @@ def read_table(path):
 
     Returns (levels, {name: [ohm, ...]}), with the level column first.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise SwitchTableError(f"{path}: no such table")
-    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(rows) < 2:
-        raise SwitchTableError(f"{path}: no data under the header")
-    header = rows[0]
+    try:
+        header, rows = ngspice.read_table(path)
+    except ngspice.TableError as error:
+        raise SwitchTableError(str(error)) from None
     names = [name[4:] if name.startswith("ron_") else name for name in header[1:]]
     if not names:
         raise SwitchTableError(f"{path}: header names no gate")
     levels, columns = [], {name: [] for name in names}
-    for number, words in enumerate(rows[1:], start=2):
-        if len(words) != len(header):
-            raise SwitchTableError(f"{path}:{number}: {len(words)} fields where the header has {len(header)}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise SwitchTableError(f"{path}:{number}: not a number in {' '.join(words)}") from None
-        if not all(map(math.isfinite, values)) or any(value <= 0 for value in values[1:]):
+    for number, values in enumerate(rows, start=2):
+        if any(value <= 0 for value in values[1:]):
             raise SwitchTableError(f"{path}:{number}: a resistance is not a positive number")
         levels.append(values[0])
         for name, value in zip(names, values[1:]):
@@ -148,13 +139,14 @@ def read_table(path):
 def sweep(corner, switches=SWITCHES, step=0.01):
     """Run the sweep at one corner; returns what read_table returns."""
     with tempfile.TemporaryDirectory(prefix=f"switches_{corner}_") as work:
-        work = Path(work)
-        (work / "ron.spice").write_text(deck(corner, switches, step))
-        result = subprocess.run(["ngspice", "-b", "ron.spice"], cwd=work, capture_output=True, text=True)
-        if result.returncode != 0 or not (work / "ron.txt").is_file():
-            sys.stderr.write(result.stdout[-2000:] + result.stderr[-2000:])
-            raise RuntimeError(f"ngspice failed for the switch sweep at {corner}")
-        return read_table(work / "ron.txt")
+        try:
+            ngspice.run(deck(corner, switches, step), work, "ron", outputs=("ron.txt",))
+        except ngspice.SimulationError as error:
+            log = Path(work) / "ron.log"
+            if log.is_file():
+                sys.stderr.write(log.read_text()[-4000:])
+            raise ngspice.SimulationError(f"ngspice failed for the switch sweep at {corner}: {error}") from None
+        return read_table(Path(work) / "ron.txt")
 
 
 # ------------------------------------------------------------------------------
