@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CORNER  ?= tt
 
-.PHONY: setup stage test signoff bench gmid switches layout crossings pending clean
+.PHONY: setup stage test signoff bench gmid switches layout plots crossings pending clean
 
 # fresh machine; matplotlib only draws the datasheet curves
 setup:
@@ -37,6 +37,12 @@ switches:
 # drawn core: build/gds/core.gds and the plot doc/core_layout.png
 layout:
 	$(PYTHON) layout/core.py
+
+# datasheet curves from a sign-off run folder, LABEL naming its commit
+RUN   ?= build/signoff/stage1
+LABEL ?=
+plots:
+	$(PYTHON) -m crossboost.plots --run $(RUN) $(if $(LABEL),--label "$(LABEL)")
 
 # ------------------------------------------------------------------------------
 # Crossing corners
