@@ -1,0 +1,584 @@
+.. ==============================================================================
+.. datasheet.rst  Datasheet of the stage-one MDAC
+.. ==============================================================================
+
+===========================
+Stage-one MDAC: datasheet
+===========================
+
+1 Description
+=============
+
+The IP is the first stage of a 9-bit, 5 MS/s pipelined ADC on SKY130 (sky130A). It samples a differential input of
+1 V peak to peak, resolves it with six comparators into a code D from -3 to +3 (2.5 bits, one bit of redundancy), and
+amplifies the residue 4 Vin - D Vref by a flip-around switched-capacitor MDAC with four 250 fF MIM units a side. The
+residue and the thermometer code T[5:0] go to the next stage. Nothing is trimmed.
+
+The residue amplifier is a two-stage amplifier whose telescopic first stage gets its gain from positive feedback
+(Amourah et al., "A 9b 165MS/s 1.8V Pipelined ADC with All Digital Transistors Amplifier", Section 2). The NMOS cascodes
+are cross-coupled, each gate driven from the opposite half's PMOS cascode node, which barely swings. The pair's negative
+conductance cancels a large part of the first stage's output conductance without following the output swing, and the
+common-mode loop through the cascodes makes that operating point track process. The second stage is an NMOS
+common-source pair, Miller compensated to the first stage's cascode nodes, with a switched-capacitor CMFB. The input
+switches are bootstrapped, so the sampling instant does not move with the input level.
+
+Every block is a hand-written SPICE subcircuit on the kit's devices. The core (amplifier and CMFB) is drawn and is
+simulated from its extracted netlist in every bench that contains it. The other blocks are schematics with estimated
+wire loads.
+
+2 Block diagram
+===============
+
+The figure below shows the blocks and the signals between them.
+
+::
+
+   VINP/VINN --+--------------> mdac (bootstrapped input, 4 x 250 fF a side) --> core (amp + cmfb) --> VOUTP/VOUTN
+               |                     ^ selects p/z/n, 3 units a side               (drawn)             (next stage)
+               +--> comparator x6 --> encoder (kit cells) ------+
+                     ^ taps             ^ P1 P1E P1L P2 STB DEN                  T[5:0] (thermometer code out)
+   VREFP/VREFN --> ladder (res_high_po)  clockgen (kit cells) <-- CLK
+   IBIAS --> bias (mirrors, VCMI, VBCM, VBI) --> core, comparators
+
+3 Pins
+======
+
+The stage's pins are listed in the following table. Logic levels are CMOS levels of the pin's own supply.
+
+.. list-table:: Pins
+   :header-rows: 1
+   :widths: 16 12 28 44
+
+   * - Pin
+     - Direction
+     - Level
+     - Description
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V
+     - Analog supply of the amplifier, MDAC, comparators and bias
+   * - DVDD
+     - supply
+     - equal to VDD
+     - Supply of the clock generator and the encoder
+   * - VSS
+     - ground
+     - 0 V
+     - Common ground and substrate
+   * - VINP, VINN
+     - input
+     - 0.55 to 1.05 V each, centred on VCM
+     - Differential input Vin = VINP - VINN, from -Vref to +Vref
+   * - VREFP, VREFN
+     - input
+     - 1.05 V and 0.55 V
+     - References of the MDAC and of the threshold ladder, which draws about 20 uA
+   * - VCM
+     - input
+     - 0.80 V
+     - Common mode of the signal and the references, the DAC's middle level and the output reset level
+   * - IBIAS
+     - input
+     - 10 uA into the pin
+     - Bias current, sunk by an NMOS diode in the bias block
+   * - CLK
+     - input
+     - DVDD logic, 5 MHz, 50% duty
+     - Conversion clock. The input is sampled while CLK is high and the residue is held while it is low.
+   * - VOUTP, VOUTN
+     - output
+     - VCM plus and minus half the residue
+     - Differential residue 4 Vin - D Vref for the next stage
+   * - T5 to T0
+     - output
+     - VDD logic
+     - Thermometer code of the six comparators, D = (number of ones) - 3
+
+4 Operating conditions
+======================
+
+The conditions under which every result in this datasheet was obtained are given in the following table. The supply
+is set by the corner, and references, VCM and IBIAS ramp up with it.
+
+.. list-table:: Operating conditions
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Quantity
+     - Value
+   * - Supply VDD and DVDD
+     - 1.62 to 1.98 V, 1.8 V typical, fed through 100 nF off chip, 1 nH and 0.5 ohm
+   * - Junction temperature
+     - -40 to 125 C
+   * - VREFP, VREFN at the source
+     - 1.05 V and 0.55 V, each through 50 ohm
+   * - Vref at the pins
+     - V(VREFP) - V(VREFN), 498.4 to 498.7 mV in the stage bench
+   * - VCM
+     - 0.80 V through 50 ohm
+   * - IBIAS
+     - 10 uA from a source of 10 Mohm and 1 pF in parallel
+   * - CLK
+     - 5 MHz, 50% duty, 0.5 ns edges, through 50 ohm
+   * - Input range
+     - Vin from -Vref to +Vref, each pin 0.55 to 1.05 V, fed through 50 ohm a pin
+   * - Residue range
+     - +-Vref/2 nominal, +-Vref with a threshold error of Vref/8
+   * - Output load
+     - The next stage's input, four 125 fF MIM capacitors a side behind transmission gates that track in p2, and six
+       comparator inputs
+
+The sign-off corners are given in the following table. amp_dc and amp_loop run each corner's process, supply and
+passives at -40, 27 and 125 C, and noise runs them at 125 C.
+
+.. list-table:: Sign-off corners
+   :header-rows: 1
+   :widths: 20 16 16 20 28
+
+   * - Corner
+     - Process
+     - VDD, V
+     - Temperature, C
+     - Resistors, capacitors
+   * - tt
+     - tt
+     - 1.80
+     - 27
+     - typical, typical
+   * - ss_cold
+     - ss
+     - 1.62
+     - -40
+     - high, high
+   * - ff_hot
+     - ff
+     - 1.98
+     - 125
+     - low, low
+
+5 Timing
+========
+
+Each 200 ns period holds a sampling phase p1 while CLK is high and a hold phase p2 while it is low, each about 96 ns.
+All phases come from CLK through kit cells, and every fixed delay is one RC edge of a poly resistor into a MIM
+capacitor. The input is sampled when P1E falls, five kit cells after CLK's falling edge. P1E opens the summing nodes
+one RC delay before P1 ends (bottom-plate sampling). The comparators' top plates open on the same edge.
+After P2 rises, the strobe STB starts the comparators' decision, and the DAC enable DEN then closes the flip and DAC
+switches together and releases the outputs from their reset on VCM. Until DEN every bottom plate is open and the
+summing nodes keep their charge. The residue settles in the rest of p2 and is valid at CLK's rising edge, where the
+next stage samples it. T[5:0] changes shortly after STB and holds until the next conversion's strobe. The stage bench
+reads VOUTP, VOUTN and T[5:0] 1 ns before CLK rises.
+
+The delays between the phases are given in the following table. They are those of the clock generator's schematic as
+recorded in its netlist and in the design notes (Stage-one MDAC: design notes, section 1.4). No run made for this
+datasheet measured them again.
+
+.. list-table:: Phase delays, clock generator schematic
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Edge
+     - tt, ns
+     - ss_cold, ns
+     - ff_hot, ns
+   * - P1E falling to P1 falling
+     - 2.3
+     - 3.4
+     - 1.9
+   * - P1 falling to P2 rising
+     - 3.1
+     - 4.8
+     - 2.4
+   * - P2 rising to STB rising
+     - 8.5
+     - 13.4
+     - 6.7
+   * - STB rising to DEN rising
+     - 3.7
+     - 5.5
+     - 3.0
+   * - P2 falling to P1 rising
+     - 3.7
+     - 5.9
+     - 3.0
+
+The sampling instant of the input path is given in the following table, from the track bench in CI's sign-off run of
+commit cb06c84 (configuration stage1, nominal, extracted core). The skew is positive where the comparators sample
+after the MDAC.
+
+.. list-table:: Sampling instant, track bench
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Spread of the MDAC's input track delay over 0.55 to 1.05 V, ns
+     - 0.003
+     - 0.052
+     - 0.003
+   * - Comparators' sampling skew against the MDAC, ns
+     - 0.31
+     - -2.19
+     - 0.17
+
+At ss_cold the skew moves with the input level by 2.90 ns, because the comparators' input gates are weakest near 0.9 V.
+In the same bench every gate-source and gate-drain voltage of the input boosters stays within the supply pin's own
+peak, with 0.5 mV to spare at ff_hot.
+
+6 Results over corners and mismatch
+===================================
+
+The following table gives every row of the specification and of the project's own sign-off rows, with the worst figure
+at each corner and the worst overall. Gains and margins are the least over the three temperatures, errors the largest
+over the mismatch samples where the row has them. Unless the Source column says otherwise, the figures come from CI's
+sign-off run of commit cb06c84 on a clean clone (configuration stage1, `signoff run signoff/stage1.toml`). "Extracted
+core" means the core's netlist extracted from its layout inside an otherwise schematic bench. The model and the digital
+error correction are not yet run, and their rows stand in the sign-off's pending list.
+
+.. list-table:: Results, CI run of commit cb06c84, configuration stage1
+   :header-rows: 1
+   :widths: 22 12 10 10 10 18 18
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Worst, where
+     - Source
+   * - dc_gain, least incremental gain over +-0.5 V output
+     - >= 66 dB
+     - 91.6 dB
+     - 88.2 dB
+     - 94.5 dB
+     - 88.2 dB, ss_cold at 125 C
+     - extracted core
+   * - dc_gain_stretch
+     - >= 75 dB (stretch)
+     - 91.6 dB
+     - 88.2 dB
+     - 94.5 dB
+     - 88.2 dB, ss_cold at 125 C
+     - extracted core
+   * - dc_gain_without_pair
+     - none (stretch)
+     - 85.9 dB
+     - 84.5 dB
+     - 86.4 dB
+     - 84.5 dB, ss_cold at 125 C
+     - schematic
+   * - phase_margin, least of 0 and +-0.4 V residue
+     - >= 55 deg
+     - 77.8 deg
+     - 78.0 deg
+     - 76.0 deg
+     - 76.0 deg, ff_hot at 125 C
+     - extracted core
+   * - cm_phase_margin
+     - >= 45 deg
+     - 92.7 deg
+     - 94.0 deg
+     - 90.8 deg
+     - 90.8 deg, ff_hot at 125 C
+     - extracted core
+   * - function_tt, residue error at typical
+     - <= 3 mV
+     - 0.848 mV
+     -
+     -
+     - 0.848 mV, tt
+     - extracted core
+   * - function_corners, residue error
+     - <= 3 mV
+     - 0.848 mV
+     - 0.789 mV
+     - 1.219 mV
+     - 1.219 mV, ff_hot
+     - extracted core
+   * - residue_error, 4 mismatch samples a corner
+     - <= 3 mV
+     - 1.088 mV
+     - 1.450 mV
+     - 2.013 mV
+     - 2.013 mV, ff_hot sample 2
+     - extracted core
+   * - power, at 5 MS/s from every supply and reference
+     - <= 5 mW
+     - 1.229 mW
+     -
+     -
+     - 1.229 mW, tt
+     - extracted core
+   * - startup, conversions to settle after power-up
+     - <= 10 cycles
+     - 2
+     - 1
+     - 2
+     - 2, tt and ff_hot
+     - extracted core
+   * - comparator_threshold, 8 mismatch samples a corner
+     - <= 45 mV
+     - 19.4 mV
+     - 19.0 mV
+     - 21.5 mV
+     - 21.5 mV, ff_hot sample 7
+     - schematic
+   * - input_noise, at 125 C
+     - <= 250 uV
+     - 204.9 uV
+     - 198.0 uV
+     - 216.0 uV
+     - 216.0 uV, ff_hot
+     - extracted core, estimate from .noise plus kT/C
+   * - stage_decisions, farthest decision past its threshold
+     - <= 45 mV
+     - 0 mV
+     - 0 mV
+     - 0 mV
+     - 0 mV, every corner
+     - extracted core
+   * - track_spread, input track delay over 0.55 to 1.05 V
+     - <= 0.2 ns
+     - 0.003 ns
+     - 0.052 ns
+     - 0.003 ns
+     - 0.052 ns, ss_cold
+     - extracted core
+   * - sndr, -1 dBFS sine
+     - >= 52.5 dB
+     - not yet run
+     - not yet run
+     - not yet run
+     - not yet run
+     - model
+   * - sndr_stretch
+     - >= 54 dB (stretch)
+     - not yet run
+     - not yet run
+     - not yet run
+     - not yet run
+     - model
+   * - dnl, largest magnitude
+     - none (stretch)
+     - not yet run
+     - not yet run
+     - not yet run
+     - not yet run
+     - model
+   * - inl, largest magnitude
+     - none (stretch)
+     - not yet run
+     - not yet run
+     - not yet run
+     - not yet run
+     - model
+   * - model_agreement, model against transistor residues
+     - <= 1 mV
+     - not yet run
+     - not yet run
+     - not yet run
+     - not yet run
+     - model and extracted core
+   * - dec_function, failing vectors
+     - <= 0
+     - not yet run
+     -
+     -
+     - not yet run
+     - logic simulation
+   * - dec_reset, unknown output bits after reset
+     - <= 0
+     - not yet run
+     -
+     -
+     - not yet run
+     - logic simulation
+   * - dec_routing, routing violations
+     - <= 0
+     - not yet run
+     -
+     -
+     - not yet run
+     - stock flow
+   * - dec_setup, worst setup slack at slow and fast
+     - >= 0 ns
+     - not yet run
+     -
+     -
+     - not yet run
+     - stock flow
+   * - dec_hold, worst hold slack at slow and fast
+     - >= 0 ns
+     - not yet run
+     -
+     -
+     - not yet run
+     - stock flow
+
+In the same run the stage bench printed Vref at the pins of 498.4 to 498.7 mV and a largest residue of 466.1 mV
+(ff_hot). In one mismatch sample (ss_cold, sample 4) a stage decision lay 14.9 mV past its threshold, within the
+redundancy. At the nine crossing corners that the specification's ranges allow beyond these three, each block's
+shortest bench met every row, nominal and with the core extracted (Stage-one MDAC: benches at the crossing corners,
+section 1).
+
+7 Amplifier gain with and without the cross-coupled pair
+========================================================
+
+The least incremental differential gain over +-0.5 V of output is given in the following table for every corner and
+temperature, with the pair and with the pair removed. Each row keeps its corner's process, supply and passives and
+sets the temperature. The figures come from the amp_dc bench in CI's sign-off run of commit cb06c84 (configuration
+stage1). The gain with the pair is that of the extracted core. The plain copy needs separate cascode gate ports that
+the drawn cell does not have, so its gain comes from the schematic, and the difference between the two columns also
+holds the difference between the two netlists. The cancelled share is 1 - 10^(-difference/20), the part of the first
+stage's output conductance that the pair cancels.
+
+.. list-table:: Least incremental gain, amp_dc bench, CI run of commit cb06c84
+   :header-rows: 1
+   :widths: 16 16 22 22 12 12
+
+   * - Corner
+     - Temperature, C
+     - With the pair, dB (extracted core)
+     - Without the pair, dB (schematic)
+     - Difference, dB
+     - Cancelled share
+   * - tt
+     - -40
+     - 104.94
+     - 97.51
+     - 7.43
+     - 0.57
+   * - tt
+     - 27
+     - 100.03
+     - 92.92
+     - 7.11
+     - 0.56
+   * - tt
+     - 125
+     - 91.61
+     - 85.90
+     - 5.72
+     - 0.48
+   * - ss_cold
+     - -40
+     - 102.81
+     - 96.51
+     - 6.31
+     - 0.52
+   * - ss_cold
+     - 27
+     - 97.26
+     - 91.85
+     - 5.40
+     - 0.46
+   * - ss_cold
+     - 125
+     - 88.16
+     - 84.48
+     - 3.69
+     - 0.35
+   * - ff_hot
+     - -40
+     - 105.01
+     - 97.39
+     - 7.63
+     - 0.58
+   * - ff_hot
+     - 27
+     - 101.22
+     - 93.28
+     - 7.94
+     - 0.60
+   * - ff_hot
+     - 125
+     - 94.50
+     - 86.44
+     - 8.07
+     - 0.60
+
+The pair adds 3.7 to 8.1 dB, least at ss_cold and 125 C. The drawn core alone, in its own configuration (core, CI run
+of commit cb06c84), gives 100.03, 102.81 and 94.50 dB at tt, ss_cold and ff_hot, the same figures as the stage
+configuration's runs at 27, -40 and 125 C. The pair must never cancel the whole output conductance, or the first stage
+latches, and amp_dc then reads 0 dB. The largest share met at the crossing corners is 0.84 (ss, 1.62 V, low
+resistors, 125 C, `make crossings` on commit b867bcb, extracted core).
+
+8 Curves
+========
+
+Every figure below is a generated file. It is drawn by crossboost/plots.py (`make plots RUN=folder LABEL=text`) from
+a sign-off run folder, and the run is named under each plot.
+
+8.1 Residue transfer
+--------------------
+
+The figure below shows the residue of the 32-point staircase against the input at the three corners, with the ideal
+4 Vin - D Vref, and the error left after one fitted offset. It comes from the nominal stage runs in CI's sign-off run
+of commit cb06c84 (configuration stage1, extracted core).
+
+.. figure:: residue_transfer.png
+   :width: 600px
+
+   Residue and residue error, stage bench, CI run of commit cb06c84, extracted core
+
+At every corner the error rises within each code's segment and falls where the code changes, so it follows the
+residue itself. A straight-line fit of the error against the residue on the same sample tables gives 0.18%, 0.17% and
+0.25% of the residue at tt, ss_cold and ff_hot, and leaves at most 0.14 mV (ff_hot).
+
+8.2 Gain against output
+-----------------------
+
+The incremental gain against differential output, with and without the pair at every corner and temperature, is drawn
+into amp_gain.png from the amp_dc bench's amp_dc_curve.txt. The run of commit cb06c84 predates that file, so the
+figure will come from the next sign-off run.
+
+8.3 Model
+---------
+
+The model's spectra of a -1 dBFS sine near 1 MHz and near 2.4 MHz, and its DNL and INL, are drawn into one figure a
+corner (model_tt.png, model_ss_cold.png, model_ff_hot.png) from the model bench's run folder. The model is not yet run,
+so these figures are not drawn yet.
+
+9 Layout of the core
+====================
+
+The core (amplifier and CMFB) is drawn by a gdstk script. The input pair is a common-centroid ABBA array with dummies,
+the cross-coupled cascodes and the mirrors are interdigitated inside guard rings, the summing nodes are routed
+symmetrically and the Miller capacitors are MIM. CMO and CMI are separate pins, and every port is labelled on metal in
+the top cell. The GDS is built from the script and never committed.
+
+.. figure:: core_layout.png
+   :width: 440px
+
+   Drawn core, generated by layout/core.py (`make layout`) from the committed script
+
+The core's own checks are given in the following table, from CI's run of commit cb06c84 in configuration core
+(`signoff run signoff/core.toml`, SIGNOFF PASS).
+
+.. list-table:: Drawn core, CI run of commit cb06c84, configuration core
+   :header-rows: 1
+   :widths: 40 25 35
+
+   * - Check
+     - Limit
+     - Result
+   * - DRC, KLayout's and Magic's decks
+     - zero errors
+     - no violation (density and antenna rules not run)
+   * - LVS
+     - match
+     - 47 devices and 16 ports match
+   * - dc_gain of the extracted core
+     - >= 66 dB
+     - 94.5 dB worst (ff_hot), 100.0 dB at tt, 102.8 dB at ss_cold
+   * - Area
+     - none
+     - 13,985 um2
+   * - Extracted wiring capacitance
+     - none
+     - 761 fF, capacitance only
+   * - Planted layout fault (cascode gates strapped to their own half)
+     - caught
+     - caught by LVS
