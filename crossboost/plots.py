@@ -244,14 +244,15 @@ def draw_residue(points, path, note):
 def draw_gain(curves, path, note):
     plt = _pyplot()
     figure, axes = plt.subplots(1, len(curves), figsize=SIZE, sharey=True, squeeze=False)
-    colors = {}
+    temps = sorted({temp for runs in curves.values() for temp in runs})
+    colors = {temp: f"C{index}" for index, temp in enumerate(temps)}
+    legend = {}
     for axis, corner in zip(axes[0], sorted(curves, key=_corner_order)):
         latched = []
         for temp in sorted(curves[corner]):
             (levels, gains, bad), (plain_levels, plain_gains, plain_bad) = curves[corner][temp]
-            color = colors.setdefault(temp, f"C{len(colors)}")
-            axis.plot(levels, gains, "-", linewidth=0.9, color=color, label=f"{temp:g} C, pair")
-            axis.plot(plain_levels, plain_gains, "--", linewidth=0.9, color=color, label=f"{temp:g} C, plain")
+            legend[f"{temp:g} C, pair"], = axis.plot(levels, gains, "-", linewidth=0.9, color=colors[temp])
+            legend[f"{temp:g} C, plain"], = axis.plot(plain_levels, plain_gains, "--", linewidth=0.9, color=colors[temp])
             if bad:
                 latched.append(f"{temp:g} C pair: {bad}")
             if plain_bad:
@@ -266,7 +267,8 @@ def draw_gain(curves, path, note):
             axis.text(0.02, 0.02, "steps with gain <= 0: " + ", ".join(latched), transform=axis.transAxes,
                       fontsize=6, color="red")
     axes[0][0].set_ylabel("incremental gain (dB)", fontsize=8)
-    axes[0][-1].legend(fontsize=6, loc="lower right")
+    order = sorted(legend, key=lambda label: (float(label.split()[0]), label))
+    axes[0][-1].legend([legend[label] for label in order], order, fontsize=6, loc="lower right")
     return _save(plt, figure, path, note)
 
 
