@@ -22,6 +22,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 FIGURES = ("residue", "gain", "model")
 
 GAIN_RANGE = 0.5  # V, differential output
+GAIN_LIMIT = 66   # dB, the dc_gain row
 CURVE_COLUMNS = ("vo", "vi", "vo2", "vi2")
 SPECTRUM_COLUMNS = ("frequency_hz", "power_dbfs")
 LINEARITY_COLUMNS = ("code", "dnl_lsb", "inl_lsb")
@@ -257,7 +258,7 @@ def draw_gain(curves, path, note):
                 latched.append(f"{temp:g} C pair: {bad}")
             if plain_bad:
                 latched.append(f"{temp:g} C plain: {plain_bad}")
-        axis.axhline(66, color="grey", linestyle=":", linewidth=0.8)
+        axis.axhline(GAIN_LIMIT, color="grey", linestyle=":", linewidth=0.8)
         axis.set_title(corner, fontsize=9)
         axis.set_xlabel("differential output (V)", fontsize=8)
         axis.set_xlim(-GAIN_RANGE, GAIN_RANGE)
@@ -326,6 +327,9 @@ def main(argv=None):
     parser.add_argument("--figures", nargs="+", default=list(FIGURES), choices=FIGURES)
     arguments = parser.parse_args(argv)
     label = arguments.label or f"run {arguments.run}"
+    if not (Path(arguments.run) / "spec").is_dir():
+        print(f"plots: {arguments.run}: not a sign-off run folder (no spec/)", file=sys.stderr)
+        return 1
 
     status = 0
     for figure in arguments.figures:

@@ -201,6 +201,13 @@ def test_model_folder_with_part_of_its_files_fails(tmp_path, capsys):
     assert "lacks linearity.txt" in capsys.readouterr().err
 
 
-def test_empty_run_folder_fails(tmp_path):
+def test_empty_run_folder_fails(tmp_path, capsys):
     (tmp_path / "run").mkdir()
     assert plots.main(["--run", str(tmp_path / "run"), "--out", str(tmp_path / "doc")]) == 1
+    assert "not a sign-off run folder" in capsys.readouterr().err
+
+
+def test_run_folder_without_stage_runs_fails(tmp_path, capsys):
+    (tmp_path / "run" / "spec").mkdir(parents=True)
+    assert plots.main(["--run", str(tmp_path / "run"), "--out", str(tmp_path / "doc"), "--figures", "residue"]) == 1
+    assert "no runs of the stage bench" in capsys.readouterr().err
