@@ -71,17 +71,20 @@ VIPS  IPS   0 pwl
 + 1750n 0.675 1751n 0.625 1885.25n 0.625 1920.25n 0.695 1950n 0.695 1951n 0.800
 + 2150n 0.800 2151n 0.750 2285.25n 0.750 2320.25n 0.820 2350n 0.820 2351n 0.925
 + 2550n 0.925 2551n 0.875 2685.25n 0.875 2720.25n 0.945 2750n 0.945 2751n 1.050
-+ 2950n 1.050 2951n 1.000 3085.25n 1.000 3120.25n 1.070 3150n 1.070
++ 2950n 1.050 2951n 1.000 3085.25n 1.000 3120.25n 1.070 3150n 1.070 3151n 0.725
++ 3350n 0.725 3351n 0.875
 VINS  INS   0 pwl
 + 0n 0.790 750n 0.790 751n 0.810 950n 0.810 951n 0.790 1150n 0.790 1151n 1.050
 + 1550n 1.050 1551n 0.925 1950n 0.925 1951n 0.800 2350n 0.800 2351n 0.675
-+ 2750n 0.675 2751n 0.550 3150n 0.550
++ 2750n 0.675 2751n 0.550 3150n 0.550 3151n 0.875 3350n 0.875 3351n 0.725
 VCRP  CRPS  0 pwl
 + 0n 0.800 1150n 0.800 1151n 0.550 1550n 0.550 1551n 0.675 1950n 0.675
 + 1951n 0.800 2350n 0.800 2351n 0.925 2750n 0.925 2751n 1.050 3150n 1.050
++ 3151n 0.725 3350n 0.725 3351n 0.875
 VCRN  CRNS  0 pwl
 + 0n 0.800 1150n 0.800 1151n 1.050 1550n 1.050 1551n 0.925 1950n 0.925
 + 1951n 0.800 2350n 0.800 2351n 0.675 2750n 0.675 2751n 0.550 3150n 0.550
++ 3151n 0.875 3350n 0.875 3351n 0.725
 XIP   IPS   VINP  board_signal
 XIN   INS   VINN  board_signal
 
@@ -92,13 +95,15 @@ XCRN  CRNS  CREFN board_signal
 
 * The thermometer code of each level, set in p1 well ahead of DEN: D = 0 for
 * the calibrating conversions, and -3, -2, 0, 2 and 3 for the levels, so the
-* residue stays within +-Vref/2.
+* residue stays within +-Vref/2. Conversions 16 and 17 hold Vin at -0.15 and
+* +0.15 V with D = -1 and +1, so the model sees every code's DAC level.
 VT0   TS0   0 pwl 0n {vdd} 1260.25n {vdd} 1260.75n 0 1660.25n 0 1660.75n {vdd}
 VT1   TS1   0 pwl 0n {vdd} 1260.25n {vdd} 1260.75n 0 2060.25n 0 2060.75n {vdd}
 VT2   TS2   0 pwl 0n {vdd} 1260.25n {vdd} 1260.75n 0 2060.25n 0 2060.75n {vdd}
-VT3   TS3   0 pwl 0n 0 2460.25n 0 2460.75n {vdd}
-VT4   TS4   0 pwl 0n 0 2460.25n 0 2460.75n {vdd}
-VT5   TS5   0 pwl 0n 0 2860.25n 0 2860.75n {vdd}
++ 3260.25n {vdd} 3260.75n 0 3460.25n 0 3460.75n {vdd}
+VT3   TS3   0 pwl 0n 0 2460.25n 0 2460.75n {vdd} 3260.25n {vdd} 3260.75n 0 3460.25n 0 3460.75n {vdd}
+VT4   TS4   0 pwl 0n 0 2460.25n 0 2460.75n {vdd} 3260.25n {vdd} 3260.75n 0
+VT5   TS5   0 pwl 0n 0 2860.25n 0 2860.75n {vdd} 3260.25n {vdd} 3260.75n 0
 XT0   TS0   T0    board_signal
 XT1   TS1   T1    board_signal
 XT2   TS2   T2    board_signal
@@ -137,13 +142,13 @@ save v(VINP) v(VINN) v(VREFP) v(VREFN) v(VDD) v(P1) v(P1B) v(P1E) v(STB) v(OUTP)
 
 * A 5 ns ceiling on the step leaves the quiet part of each period to the
 * truncation-error control.
-let conversions = 16
+let conversions = 18
 let first_level = 6
 let slope       = 2e6
 let step        = 0.02
-tran 1n 3210n 0 5n
+tran 1n 3610n 0 5n
 
-if time[length(time) - 1] lt 3209e-9
+if time[length(time) - 1] lt 3609e-9
   echo "track: the transient stopped early, no figures"
   quit 1
 end
@@ -334,19 +339,22 @@ echo "vcmi_move_mv = $&vcmi_move_mv"
 * ------------------------------------------------------------------------------
 * Held conversions and the output's settling, for the pipeline model
 * ------------------------------------------------------------------------------
-* The two calibrating conversions and the held one of each level, with the
-* code that the bench sets. The output is written over the whole run.
-compose held_at values 4 5 6 8 10 12 14
-let held_code = vector(7)*0
+* The two calibrating conversions, the held one of each level and the two at
+* D = -1 and +1, with the code that the bench sets. The output is written
+* over the whole run.
+compose held_at values 4 5 6 8 10 12 14 16 17
+let held_code = vector(9)*0
 let held_code[2] = -3
 let held_code[3] = -2
 let held_code[5] = 2
 let held_code[6] = 3
-let held_vin  = vector(7)
-let held_vout = vector(7)
-let held_vref = vector(7)
+let held_code[7] = -1
+let held_code[8] = 1
+let held_vin  = vector(9)
+let held_vout = vector(9)
+let held_vref = vector(9)
 let k = 0
-while k < 7
+while k < 9
   let n = held_at[k]
   let held_vin[k]  = vin_read[n]
   let held_vout[k] = mdac_read[n]

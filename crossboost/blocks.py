@@ -179,14 +179,23 @@ def settling(path, vref, period=200e-9, first=10e-9):
 # Stage one
 # ------------------------------------------------------------------------------
 def injection_fit(points, amplifier):
-    """Constant, output and input terms of what the held residues show beyond the amplifier's
-    charge balance, by least squares."""
-    ideal = model.STAGE_GAIN * points["vin"] - points["code"] * points["vref"]
+    """Relative output error and the offset of each code's DAC level, from what the held residues
+    show beyond the amplifier's charge balance, by least squares.
+
+    Every code from -3 to 3 must be held at least once; the output term comes from the codes held
+    at more than one level.
+    """
+    codes = points["code"].astype(int)
+    missing = sorted(set(range(-3, 4)) - set(codes))
+    if missing:
+        raise BlockError(f"no held conversion of code {', '.join(map(str, missing))}")
+    ideal = model.STAGE_GAIN * points["vin"] - codes * points["vref"]
     rest = points["vout"] - amplifier.static(ideal)
-    terms = np.column_stack([np.ones_like(ideal), ideal, points["vin"]])
-    if np.linalg.matrix_rank(terms) < 3:
-        raise BlockError("the held conversions do not separate the output and input terms")
-    return np.linalg.lstsq(terms, rest, rcond=None)[0]
+    terms = np.column_stack([ideal] + [(codes == code).astype(float) for code in range(-3, 4)])
+    if np.linalg.matrix_rank(terms) < 8:
+        raise BlockError("the held conversions do not separate the output term from the code offsets")
+    solution = np.linalg.lstsq(terms, rest, rcond=None)[0]
+    return solution[0], solution[1:]
 
 
 @dataclass
@@ -204,7 +213,8 @@ def stage_one(runs, with_track=True):
     output_v, input_v = amplifier_curve(folder / "amp_dc" / "amp_dc_curve.txt")
     tau, slew, settle = settling(folder / "track" / "track_output.txt", vref)
     amplifier = model.Amplifier(output_v, input_v, model.BETA, tau, slew, settle)
-    stage = model.Stage(vref, amplifier=amplifier, injection=injection_fit(points, amplifier))
+    gain_error, level_error = injection_fit(points, amplifier)
+    stage = model.Stage(vref, amplifier=amplifier, gain_error=gain_error, level_error_v=level_error)
     if "comparators" in runs.logs:
         stage.offsets_v = comparator_offsets(runs.logs["comparators"])
     if "noise" in runs.logs:

@@ -89,7 +89,8 @@ class Stage:
     offsets_v: np.ndarray = None
     noise_v: float = 0.0
     amplifier: Amplifier = field(default_factory=Amplifier)
-    injection: np.ndarray = field(default_factory=lambda: np.zeros(3))
+    gain_error: float = 0.0
+    level_error_v: np.ndarray = field(default_factory=lambda: np.zeros(7))
     mdac_delay: tuple = None
     comparator_delay: tuple = None
 
@@ -108,16 +109,13 @@ class Stage:
         return bits.sum(axis=1) - 3
 
     def residue(self, v, code, vref=None):
-        """Residue at the read: the amplifier's charge balance on 4 v - D Vref, plus injection.
-
-        The switches' charge is a constant plus terms in the output (the flip switch) and in the
-        input (the sampling switch): q0 + q1 (4 v - D Vref) + q2 v.
+        """Residue at the read: the amplifier's charge balance on 4 v - D Vref, then the switches'
+        charge as a relative error of the output and an offset of each code's DAC level.
         """
         vref = self.vref if vref is None else np.asarray(vref, dtype=float)
-        v = np.asarray(v, dtype=float)
-        ideal = STAGE_GAIN * v - code * vref
-        constant, per_output, per_input = self.injection
-        final = self.amplifier.static(ideal) + constant + per_output * ideal + per_input * v
+        code = np.asarray(code)
+        ideal = STAGE_GAIN * np.asarray(v, dtype=float) - code * vref
+        final = self.amplifier.static(ideal) + self.gain_error * ideal + self.level_error_v[code + 3]
         return self.amplifier.settled(final)
 
 

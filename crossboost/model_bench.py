@@ -143,8 +143,8 @@ def describe(stage):
         f"stage one: tau {1e9 * amplifier.tau_s:.2f} ns, slew {1e-6 * amplifier.slew_v_per_s:.0f} V/us, "
         f"{1e9 * amplifier.settle_s:.1f} ns from the DAC enable to the read",
         f"stage one: comparator errors {offsets} mV",
-        "stage one: injection {:.3f} mV + {:.3g} Vout + {:.3g} Vin".format(1e3 * stage.injection[0],
-                                                                       *stage.injection[1:]),
+        f"stage one: output error {100 * stage.gain_error:.3f}% of the output, DAC level offsets "
+        + " ".join(f"{1e3 * value:.2f}" for value in stage.level_error_v) + " mV for D = -3 to 3",
         "stage one: input delay about its mean " + " ".join(f"{value:.0f}" for value in mdac_ps) + " ps, "
         "comparator skew " + " ".join(f"{value:.2f}" for value in skew_ns) + " ns, at Vin "
         + " ".join(f"{value:.2f}" for value in stage.mdac_delay[0]) + " V",

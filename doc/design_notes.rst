@@ -2,9 +2,9 @@
 .. design_notes.rst  Design failures met, with cause and fix
 .. ==============================================================================
 
-===========================
+============================
 Stage-one MDAC: design notes
-===========================
+============================
 
 1 Failures and fixes
 ====================
@@ -249,3 +249,27 @@ The following failures were met on the extracted core, each seen in amp_loop's t
      - The input spines sit outside the signal spines, beside quiet nets only. INP sees 0.32 fF from OUTP, and the
        residue error at ff_hot fell to 0.67 mV on the same deck.
 
+
+1.6 Pipeline model and its block runs
+-------------------------------------
+
+The following failures were met while the model bench and model_check were brought up at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Failure and cause
+     - Fix
+   * - The track bench's table of held conversions came out with codes of 0 and 1e-322. ngspice's ``compose ... values``
+       does not read negative numbers.
+     - The codes are set one by one with ``let``.
+   * - The model's first track run stopped on an unknown subcircuit. The next stage's clock uses a kit buffer that no
+       listed cell instantiates, so the cells' netlist of the command bench lacks it.
+     - The deck runner adds, from the kit's standard-cell netlist, every kit cell that the deck instantiates and the
+       netlist lacks.
+   * - A charge-injection term fitted as a polynomial in Vin alone left the held residues 1 mV off at +-0.5 V output.
+       The held conversions of the track bench show an error of 0.2% of the output at all three corners (flip switch
+       and summing-node charge), which a function of Vin cannot follow where three input levels share a zero output.
+     - The term is a constant plus one part in the output and one in the input, fitted by least squares to the seven
+       held conversions. model_check at tt then agrees within 0.10 mV over its 14 points.

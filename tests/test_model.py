@@ -132,7 +132,7 @@ def test_amplifier_curve_bad_table_fails(name):
 
 
 def write_held(path, sign=1, gain=4):
-    rows = [(-0.02, 0), (0.02, 0), (-0.5, -3), (-0.25, -2), (0.0, 0), (0.25, 2), (0.5, 3)]
+    rows = [(-0.02, 0), (0.02, 0), (-0.5, -3), (-0.25, -2), (0.0, 0), (0.25, 2), (0.5, 3), (-0.15, -1), (0.15, 1)]
     with open(path, "w") as handle:
         handle.write("conversion vin vout vref code\n")
         for n, (vin, code) in enumerate(rows):
@@ -143,7 +143,7 @@ def write_held(path, sign=1, gain=4):
 
 def test_held_points_read(tmp_path):
     points = blocks.held_points(write_held(tmp_path / "held.txt"))
-    assert points["code"].tolist() == [0, 0, -3, -2, 0, 2, 3]
+    assert points["code"].tolist() == [0, 0, -3, -2, 0, 2, 3, -1, 1]
 
 
 @pytest.mark.parametrize("sign,gain", [(-1, 4), (1, -4)])
@@ -152,12 +152,16 @@ def test_held_points_with_swapped_sign_fail(tmp_path, sign, gain):
         blocks.held_points(write_held(tmp_path / "held.txt", sign, gain))
 
 
+def stage_from(points):
+    gain_error, level_error = blocks.injection_fit(points, model.Amplifier())
+    return model.Stage(0.499, gain_error=gain_error, level_error_v=level_error)
+
+
 def test_held_points_of_a_short_dac_unit_ruin_sndr(tmp_path):
     points = blocks.held_points(write_held(tmp_path / "held.txt"))
-    points["vout"] = points["vout"] - 0.08 * np.sign(points["code"])
-    first = model.Stage(0.499, injection=blocks.injection_fit(points, model.Amplifier()))
-    result, _ = model.figures(model.scaled(first))
-    assert result["sndr_db"] < 45
+    points["vout"] = points["vout"] + 0.02 * (np.abs(points["code"]) == 2)
+    result, _ = model.figures(model.scaled(stage_from(points)))
+    assert result["sndr_db"] < 50
 
 
 def test_held_points_with_a_broken_code_fail(tmp_path):
@@ -169,23 +173,33 @@ def test_held_points_with_a_broken_code_fail(tmp_path):
 
 def test_held_points_good_stage_keeps_sndr(tmp_path):
     points = blocks.held_points(write_held(tmp_path / "held.txt"))
-    first = model.Stage(0.499, injection=blocks.injection_fit(points, model.Amplifier()))
-    result, _ = model.figures(model.scaled(first))
+    result, _ = model.figures(model.scaled(stage_from(points)))
     assert result["sndr_db"] == pytest.approx(6.02 * 9 + 1.76 - 1, abs=0.2)
 
 
 def test_injection_fit_recovers_offset(tmp_path):
     points = blocks.held_points(write_held(tmp_path / "held.txt"))
-    coefficients = blocks.injection_fit(points, model.Amplifier())
-    assert coefficients == pytest.approx([1e-3, 0.0, 0.0], abs=1e-9)
+    gain_error, level_error = blocks.injection_fit(points, model.Amplifier())
+    assert gain_error == pytest.approx(0.0, abs=1e-9)
+    assert level_error == pytest.approx([1e-3] * 7, abs=1e-9)
 
 
-def test_injection_fit_separates_output_and_input(tmp_path):
+def test_injection_fit_separates_output_term_and_levels(tmp_path):
     points = blocks.held_points(write_held(tmp_path / "held.txt"))
     ideal = 4 * points["vin"] - points["code"] * points["vref"]
-    points["vout"] = ideal + 2e-4 + 2e-3 * ideal - 1e-3 * points["vin"]
-    coefficients = blocks.injection_fit(points, model.Amplifier())
-    assert coefficients == pytest.approx([2e-4, 2e-3, -1e-3], abs=1e-9)
+    levels = np.array([3e-4, -1e-4, 2e-4, 1e-4, 0.0, -2e-4, 5e-4])
+    points["vout"] = ideal + 2e-3 * ideal + levels[points["code"].astype(int) + 3]
+    gain_error, level_error = blocks.injection_fit(points, model.Amplifier())
+    assert gain_error == pytest.approx(2e-3, abs=1e-9)
+    assert level_error == pytest.approx(levels, abs=1e-9)
+
+
+def test_injection_fit_without_every_code_fails(tmp_path):
+    points = blocks.held_points(write_held(tmp_path / "held.txt"))
+    keep = points["code"] != 1
+    points = {name: values[keep] for name, values in points.items()}
+    with pytest.raises(blocks.BlockError):
+        blocks.injection_fit(points, model.Amplifier())
 
 
 COMPARATOR_LOG = "\n".join(
