@@ -1,0 +1,91 @@
+// ==============================================================================
+// dec.sv  Digital error correction of the 9-bit pipeline
+// ==============================================================================
+module dec (
+    input  logic       CLK,
+    input  logic       RST_N,
+    input  logic [5:0] T1,
+    input  logic [5:0] T2,
+    input  logic [5:0] T3,
+    input  logic [6:0] T4,
+    output logic [8:0] CODE
+);
+
+    // Every bit is counted, so a bubble in a thermometer code costs one step
+    // and never a wrong power of two.
+    function automatic logic [2:0] ones(input logic [6:0] bits);
+        logic [2:0] count;
+        count = '0;
+        for (int k = 0; k < 7; k++)
+            count = count + {2'b0, bits[k]};
+        return count;
+    endfunction
+
+    // ------------------------------------------------------------------------
+    // Reset release
+    // ------------------------------------------------------------------------
+    // RST_N clears every register at once but is released through two
+    // registers on the rising edge, so it may be deasserted at any time.
+    logic [1:0] reset_sync;
+    logic       reset_n;
+
+    always_ff @(posedge CLK or negedge RST_N)
+        if (!RST_N) reset_sync <= '0;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+
+    assign reset_n = reset_sync[1];
+
+    // ------------------------------------------------------------------------
+    // Capture
+    // ------------------------------------------------------------------------
+    // Each code is taken on the edge that ends its valid half period: stages
+    // one and three (valid while CLK is low) on the rising edge, stages two
+    // and four (valid while CLK is high) on the falling edge.
+    logic [5:0] stage1, stage3;
+    logic [5:0] stage2;
+    logic [6:0] stage4;
+
+    always_ff @(posedge CLK or negedge reset_n)
+        if (!reset_n) begin
+            stage1 <= '0;
+            stage3 <= '0;
+        end else begin
+            stage1 <= T1;
+            stage3 <= T3;
+        end
+
+    always_ff @(negedge CLK or negedge reset_n)
+        if (!reset_n) begin
+            stage2 <= '0;
+            stage4 <= '0;
+        end else begin
+            stage2 <= T2;
+            stage4 <= T4;
+        end
+
+    // ------------------------------------------------------------------------
+    // Alignment
+    // ------------------------------------------------------------------------
+    // Stage one waits a whole period and stage two half a period, so all four
+    // codes of one sample stand together before the next rising edge.
+    logic [2:0] digit1, digit2;
+
+    always_ff @(posedge CLK or negedge reset_n)
+        if (!reset_n) begin
+            digit1 <= '0;
+            digit2 <= '0;
+        end else begin
+            digit1 <= ones({1'b0, stage1});
+            digit2 <= ones({1'b0, stage2});
+        end
+
+    // ------------------------------------------------------------------------
+    // Sum
+    // ------------------------------------------------------------------------
+    always_ff @(posedge CLK or negedge reset_n)
+        if (!reset_n) CODE <= '0;
+        else          CODE <= {digit1, 6'b0} + {1'b0, digit2, 4'b0}
+                              + {4'b0, ones({1'b0, stage3}), 2'b0}
+                              + {6'b0, ones(stage4)};
+
+endmodule
