@@ -66,9 +66,13 @@ module dec (
     // ------------------------------------------------------------------------
     // Alignment
     // ------------------------------------------------------------------------
-    // Stage one waits a whole period and stage two half a period, so all four
-    // codes of one sample stand together before the next rising edge.
-    logic [2:0] digit1, digit2;
+    // Stage one waits a whole period and stage two half a period, so that
+    // stages one to three add up on the next rising edge. Stage four's count
+    // waits half a period beside that sum and is added one edge later,
+    // because the count and the 9-bit add together did not fit in half a
+    // period at the slow corner.
+    logic [2:0] digit1, digit2, digit4;
+    logic [8:0] partial;
 
     always_ff @(posedge CLK or negedge reset_n)
         if (!reset_n) begin
@@ -79,13 +83,20 @@ module dec (
             digit2 <= ones({1'b0, stage2});
         end
 
+    always_ff @(posedge CLK or negedge reset_n)
+        if (!reset_n) begin
+            partial <= '0;
+            digit4  <= '0;
+        end else begin
+            partial <= {digit1, 6'b0} + {1'b0, digit2, 4'b0} + {4'b0, ones({1'b0, stage3}), 2'b0};
+            digit4  <= ones(stage4);
+        end
+
     // ------------------------------------------------------------------------
     // Sum
     // ------------------------------------------------------------------------
     always_ff @(posedge CLK or negedge reset_n)
         if (!reset_n) CODE <= '0;
-        else          CODE <= {digit1, 6'b0} + {1'b0, digit2, 4'b0}
-                              + {4'b0, ones({1'b0, stage3}), 2'b0}
-                              + {6'b0, ones(stage4)};
+        else          CODE <= partial + {6'b0, digit4};
 
 endmodule

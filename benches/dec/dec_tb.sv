@@ -8,7 +8,7 @@ module dec_tb;
     // ------------------------------------------------------------------------
     // Settings
     // ------------------------------------------------------------------------
-    localparam int LATENCY     = 3;     // periods from the start of sampling to CODE
+    localparam int LATENCY     = 4;     // periods from the start of sampling to CODE
 
     real period     = 200.0;            // +period_ns=, 5 MHz by default
     real code_delay = 0.3;              // share of a half period before a code is valid
