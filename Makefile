@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CORNER  ?= tt
 
-.PHONY: setup stage test signoff bench gmid switches layout crossings pending clean
+.PHONY: setup stage test signoff bench gmid switches layout dec dec-flow crossings pending clean
 
 # fresh machine; matplotlib only draws the datasheet curves
 setup:
@@ -37,6 +37,13 @@ switches:
 # drawn core: build/gds/core.gds and the plot doc/core_layout.png
 layout:
 	$(PYTHON) layout/core.py
+
+# error correction: Icarus testbench and reset test, then the stock flow
+dec:
+	$(SIGNOFF) sim $(CONFIG) dec_sim
+
+dec-flow:
+	$(SIGNOFF) sim $(CONFIG) dec_flow
 
 # ------------------------------------------------------------------------------
 # Crossing corners

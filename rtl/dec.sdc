@@ -21,6 +21,7 @@ set_input_delay $input_delay -clock clk -clock_fall [get_ports {T1[*] T3[*]}]
 set_input_delay $input_delay -clock clk [get_ports {T2[*] T4[*]}]
 
 # RST_N is released through the synchroniser, so it has no timing of its own.
+set_input_delay 0 -clock clk [get_ports RST_N]
 set_false_path -from [get_ports RST_N]
 
 # ------------------------------------------------------------------------------
