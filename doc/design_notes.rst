@@ -249,3 +249,22 @@ The following failures were met on the extracted core, each seen in amp_loop's t
      - The input spines sit outside the signal spines, beside quiet nets only. INP sees 0.32 fF from OUTP, and the
        residue error at ff_hot fell to 0.67 mV on the same deck.
 
+
+1.6 Error correction
+--------------------
+
+The following failure was met on the error-correction logic in the stock flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Failure and cause
+     - Fix
+   * - With stage four's count added into CODE on the rising edge after its falling-edge capture, the count and the
+       9-bit add had half a period. At the ss_n40C_1v60 library with the 5% derate the path took 9.9 ns and missed
+       setup by 0.32 ns, while the ss_100C_1v60 library that the flow had repaired against still met it by 0.82 ns,
+       because at 1.60 V the cold slow library is the slower one.
+     - Stage four's count is registered alone on that edge and added one rising edge later, which makes the latency
+       four periods. The flow now repairs at ss_n40C_1v60, and the slack is read at both slow libraries. The worst
+       setup slack is 4.03 ns, on the half-period count of stage four.
