@@ -127,7 +127,7 @@ block. CPU times are user plus system of the whole command.
    * - failures (1,200 model vectors)
      - 0
      - 0
-     - dec_sim, RTL in Icarus, 2.5 CPU-s
+     - dec_sim, RTL in Icarus, 2.8 CPU-s
    * - unknown_outputs (46 instants)
      - 0
      - 0
