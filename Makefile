@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CORNER  ?= tt
 
-.PHONY: setup stage test signoff bench gmid switches layout dec dec-flow crossings pending clean
+.PHONY: setup stage test signoff bench gmid switches layout plots dec dec-flow crossings pending clean
 
 # fresh machine; matplotlib only draws the datasheet curves
 setup:
@@ -37,6 +37,12 @@ switches:
 # drawn core: build/gds/core.gds and the plot doc/core_layout.png
 layout:
 	$(PYTHON) layout/core.py
+
+# datasheet curves from a sign-off run folder, LABEL naming its commit
+RUN   ?= build/signoff/stage1
+LABEL ?=
+plots:
+	$(PYTHON) -m crossboost.plots --run $(RUN) $(if $(LABEL),--label "$(LABEL)")
 
 # error correction: Icarus testbench and reset test, then the stock flow
 dec:
