@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CORNER  ?= tt
 
-.PHONY: setup stage test signoff bench gmid switches layout plots crossings pending clean
+.PHONY: setup stage test signoff bench gmid switches layout plots dec dec-flow crossings pending clean
 
 # fresh machine; matplotlib only draws the datasheet curves
 setup:
@@ -43,6 +43,13 @@ RUN   ?= build/signoff/stage1
 LABEL ?=
 plots:
 	$(PYTHON) -m crossboost.plots --run $(RUN) $(if $(LABEL),--label "$(LABEL)")
+
+# error correction: Icarus testbench and reset test, then the stock flow
+dec:
+	$(SIGNOFF) sim $(CONFIG) dec_sim
+
+dec-flow:
+	$(SIGNOFF) sim $(CONFIG) dec_flow
 
 # ------------------------------------------------------------------------------
 # Crossing corners

@@ -271,5 +271,28 @@ The following failures were met while the model bench and model_check were broug
    * - A charge-injection term fitted as a polynomial in Vin alone left the held residues 1 mV off at +-0.5 V output.
        The held conversions of the track bench show an error of 0.2% of the output at all three corners (flip switch
        and summing-node charge), which a function of Vin cannot follow where three input levels share a zero output.
-     - The term is a constant plus one part in the output and one in the input, fitted by least squares to the seven
-       held conversions. model_check at tt then agrees within 0.10 mV over its 14 points.
+     - The term is a relative error of the output plus an offset of each code's DAC level, fitted by least squares to
+       the held conversions. model_check at tt then agrees within 0.10 mV over its 14 points.
+   * - With the DAC unit fault planted (one unit 17% small) the model's SNDR stayed at 54.5 dB. The held residues of
+       codes +-2 moved by 20 mV, which the smooth injection term spread over every code.
+     - The track bench holds two more conversions, at D = -1 and +1, so every code's DAC level is measured, and the
+       model takes an offset for each code. With the fault the model's SNDR falls to 40.3 dB at tt.
+
+1.7 Error correction
+--------------------
+
+The following failure was met on the error-correction logic in the stock flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Failure and cause
+     - Fix
+   * - With stage four's count added into CODE on the rising edge after its falling-edge capture, the count and the
+       9-bit add had half a period. At the ss_n40C_1v60 library with the 5% derate the path took 9.9 ns and missed
+       setup by 0.32 ns, while the ss_100C_1v60 library that the flow had repaired against still met it by 0.82 ns,
+       because at 1.60 V the cold slow library is the slower one.
+     - Stage four's count is registered alone on that edge and added one rising edge later, which makes the latency
+       four periods. The flow now repairs at ss_n40C_1v60, and the slack is read at both slow libraries. The worst
+       setup slack is 4.03 ns, on the half-period count of stage four.
