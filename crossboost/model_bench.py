@@ -6,7 +6,8 @@
 `model` runs the block benches at the sign-off corner, builds the pipeline from them and prints
 sndr_db, sndr_nyquist_db, dnl_lsb and inl_lsb. `check` runs a 14-point staircase of the whole
 stage on transistors and the noiseless model on the same inputs and codes, and prints
-residue_diff_mv.
+residue_diff_mv. `summary` reads both benches' logs from a sign-off run folder and gives each
+figure at every corner with the worst.
 """
 
 import argparse
@@ -189,11 +190,47 @@ def run_check():
     return 0
 
 
+# ------------------------------------------------------------------------------
+# Summary over corners
+# ------------------------------------------------------------------------------
+SUMMARY = (("sndr_db", "model", True), ("sndr_nyquist_db", "model", True), ("dnl_lsb", "model", False),
+           ("inl_lsb", "model", False), ("residue_diff_mv", "model_check", False))
+
+
+def worst_corner(values, higher_is_better):
+    """The corner whose figure is worst, and that figure."""
+    if not values:
+        raise BenchError("no corner to compare")
+    pick = min if higher_is_better else max
+    corner = pick(sorted(values), key=lambda name: values[name])
+    return corner, values[corner]
+
+
+def summary(run):
+    """Each model figure at every corner of a sign-off run folder, and the worst."""
+    lines = []
+    for name, bench, higher_is_better in SUMMARY:
+        values = {}
+        for log in sorted(Path(run).glob(f"spec/{bench}/*/command.log")):
+            figures = ngspice.printed(log.read_text())
+            if name not in figures:
+                raise BenchError(f"{log}: no {name}")
+            values[log.parent.name] = figures[name]
+        corner, value = worst_corner(values, higher_is_better)
+        each = ", ".join(f"{where} {values[where]:.4g}" for where in sorted(values))
+        lines.append(f"{name}: worst {value:.4g} at {corner} ({each})")
+    return lines
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Command benches of the pipeline model")
-    parser.add_argument("bench", choices=("model", "check"))
+    parser.add_argument("bench", choices=("model", "check", "summary"))
+    parser.add_argument("--run", default="build/signoff/stage1", help="sign-off run folder, for summary")
     args = parser.parse_args(argv)
     try:
+        if args.bench == "summary":
+            print("\n".join(summary(args.run)))
+            return 0
         return run_model() if args.bench == "model" else run_check()
     except (BenchError, blocks.BlockError, model.ModelError, ngspice.SimulationError,
             ngspice.TableError, samples.SampleError) as error:

@@ -292,3 +292,36 @@ def test_staircase_deck_from_the_stage_bench():
 def test_staircase_deck_without_table_fails():
     with pytest.raises(model_bench.BenchError):
         model_bench.staircase_deck("title\nlet conversions = 35\ntran 1n 7010n\n", [0.1, 0.2])
+
+
+# ------------------------------------------------------------------------------
+# Worst over corners
+# ------------------------------------------------------------------------------
+@pytest.mark.parametrize("order", [("tt", "ss_cold", "ff_hot"), ("ff_hot", "ss_cold", "tt")])
+def test_worst_corner_both_orders(order):
+    sndr = {"tt": 54.4, "ss_cold": 54.5, "ff_hot": 54.1}
+    values = {corner: sndr[corner] for corner in order}
+    assert model_bench.worst_corner(values, True) == ("ff_hot", 54.1)
+    assert model_bench.worst_corner(values, False) == ("ss_cold", 54.5)
+
+
+def test_summary_of_a_run(tmp_path):
+    for bench, corner, text in [("model", "tt", "sndr_db = 54.4\nsndr_nyquist_db = 54.3\ndnl_lsb = 0.2\ninl_lsb = 0.3\n"),
+                                ("model", "ff_hot", "sndr_db = 54.1\nsndr_nyquist_db = 54.2\ndnl_lsb = 0.1\ninl_lsb = 0.4\n"),
+                                ("model_check", "tt", "residue_diff_mv = 0.10\n"),
+                                ("model_check", "ff_hot", "residue_diff_mv = 0.04\n")]:
+        folder = tmp_path / "spec" / bench / corner
+        folder.mkdir(parents=True)
+        (folder / "command.log").write_text(text)
+    lines = model_bench.summary(tmp_path)
+    assert lines[0].startswith("sndr_db: worst 54.1 at ff_hot")
+    assert lines[3].startswith("inl_lsb: worst 0.4 at ff_hot")
+    assert lines[4].startswith("residue_diff_mv: worst 0.1 at tt")
+
+
+def test_summary_with_a_missing_figure_fails(tmp_path):
+    folder = tmp_path / "spec" / "model" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("model: ngspice exited with 1\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.summary(tmp_path)
