@@ -29,6 +29,7 @@ LINEARITY_COLUMNS = ("code", "dnl_lsb", "inl_lsb")
 SPECTRA = (("spectrum_1mhz.txt", "about 1 MHz"), ("spectrum_2mhz4.txt", "about 2.4 MHz"))
 LINEARITY = "linearity.txt"
 
+SPECTRUM_FLOOR_DBFS = -140  # lowest power drawn; the Nyquist bin of a coherent record can hold almost nothing
 SIZE = (7.5, 5.0)  # inches at 80 dpi, 600 x 400 px
 DPI = 80
 SCRIPT = "crossboost/plots.py"
@@ -277,7 +278,10 @@ def draw_model(corner, data, path, note):
     plt = _pyplot()
     figure, axes = plt.subplots(2, 2, figsize=SIZE)
     for axis, (title, (frequencies, power)) in zip(axes[0], data["spectra"]):
-        axis.plot([frequency / 1e6 for frequency in frequencies], power, linewidth=0.6)
+        # the model removes the mean, so the DC bin holds nothing
+        shown = [(frequency / 1e6, value) for frequency, value in zip(frequencies, power) if frequency > 0]
+        axis.plot([point[0] for point in shown], [point[1] for point in shown], linewidth=0.6)
+        axis.set_ylim(SPECTRUM_FLOOR_DBFS, 5)
         axis.set_title(f"{corner}, input {title}", fontsize=9)
         axis.set_xlabel("frequency (MHz)", fontsize=8)
         axis.set_ylabel("power (dBFS)", fontsize=8)

@@ -24,7 +24,9 @@ switches are bootstrapped, so the sampling instant does not move with the input 
 
 Every block is a hand-written SPICE subcircuit on the kit's devices. The core (amplifier and CMFB) is drawn and is
 simulated from its extracted netlist in every bench that contains it. The other blocks are schematics with estimated
-wire loads.
+wire loads. The later stages of the 9-bit pipeline are covered by a behavioural model fed by this stage's block runs
+(section 6.1), and the digital error correction that sums the four stage codes is synthesisable SystemVerilog
+(Digital error correction of the 9-bit pipeline, section 1).
 
 2 Block diagram
 ===============
@@ -203,7 +205,7 @@ datasheet measured them again.
      - 3.0
 
 The sampling instant of the input path is given in the following table, from the track bench in CI's sign-off run of
-commit cb06c84 (configuration stage1, nominal, extracted core). The skew is positive where the comparators sample
+commit c45fbd4 (configuration stage1, nominal, extracted core). The skew is positive where the comparators sample
 after the MDAC.
 
 .. list-table:: Sampling instant, track bench
@@ -233,11 +235,11 @@ peak, with 0.5 mV to spare at ff_hot.
 The following table gives every row of the specification and of the project's own sign-off rows, with the worst figure
 at each corner and the worst overall. Gains and margins are the least over the three temperatures, errors the largest
 over the mismatch samples where the row has them. Unless the Source column says otherwise, the figures come from CI's
-sign-off run of commit cb06c84 on a clean clone (configuration stage1, `signoff run signoff/stage1.toml`). "Extracted
-core" means the core's netlist extracted from its layout inside an otherwise schematic bench. The model and the digital
-error correction are not yet run, and their rows stand in the sign-off's pending list.
+sign-off run of commit c45fbd4 on a clean clone (configuration stage1, `signoff run signoff/stage1.toml`). "Extracted
+core" means the core's netlist extracted from its layout inside an otherwise schematic bench. The run ended SIGNOFF
+PASS, and its figures of the stage's own rows equal those of the earlier run of commit cb06c84 to the digits given.
 
-.. list-table:: Results, CI run of commit cb06c84, configuration stage1
+.. list-table:: Results, CI run of commit c45fbd4, configuration stage1
    :header-rows: 1
    :widths: 22 12 10 10 10 18 18
 
@@ -348,73 +350,73 @@ error correction are not yet run, and their rows stand in the sign-off's pending
      - extracted core
    * - sndr, -1 dBFS sine
      - >= 52.5 dB
-     - not yet run
-     - not yet run
-     - not yet run
-     - not yet run
+     - 54.4 dB
+     - 54.5 dB
+     - 54.1 dB
+     - 54.1 dB, ff_hot
      - model
    * - sndr_stretch
      - >= 54 dB (stretch)
-     - not yet run
-     - not yet run
-     - not yet run
-     - not yet run
+     - 54.4 dB
+     - 54.5 dB
+     - 54.1 dB
+     - 54.1 dB, ff_hot
      - model
    * - dnl, largest magnitude
      - none (stretch)
-     - not yet run
-     - not yet run
-     - not yet run
-     - not yet run
+     - 0.196 LSB
+     - 0.148 LSB
+     - 0.165 LSB
+     - 0.196 LSB, tt
      - model
    * - inl, largest magnitude
      - none (stretch)
-     - not yet run
-     - not yet run
-     - not yet run
-     - not yet run
+     - 0.252 LSB
+     - 0.252 LSB
+     - 0.254 LSB
+     - 0.254 LSB, ff_hot
      - model
    * - model_agreement, model against transistor residues
      - <= 1 mV
-     - not yet run
-     - not yet run
-     - not yet run
-     - not yet run
+     - 0.105 mV
+     - 0.030 mV
+     - 0.044 mV
+     - 0.105 mV, tt
      - model and extracted core
    * - dec_function, failing vectors
      - <= 0
-     - not yet run
+     - 0 of 1,200
      -
      -
-     - not yet run
+     - 0 of 1,200 model vectors
      - logic simulation
    * - dec_reset, unknown output bits after reset
      - <= 0
-     - not yet run
+     - 0
      -
      -
-     - not yet run
+     - 0 at 46 instants
      - logic simulation
    * - dec_routing, routing violations
      - <= 0
-     - not yet run
+     - 0
      -
      -
-     - not yet run
+     - 0
      - stock flow
    * - dec_setup, worst setup slack at slow and fast
      - >= 0 ns
-     - not yet run
+     - 4.032 ns
      -
      -
-     - not yet run
+     - 4.032 ns, ss_n40C_1v60 library
      - stock flow
    * - dec_hold, worst hold slack at slow and fast
      - >= 0 ns
-     - not yet run
+     - 0.120 ns
      -
      -
-     - not yet run
+     - 0.120 ns, ff_n40C_1v95 library
      - stock flow
 
 In the same run the stage bench printed Vref at the pins of 498.4 to 498.7 mV and a largest residue of 466.1 mV
@@ -423,18 +425,95 @@ redundancy. At the nine crossing corners that the specification's ranges allow b
 shortest bench met every row, nominal and with the core extracted (Stage-one MDAC: benches at the crossing corners,
 section 1).
 
+6.1 Pipeline model
+------------------
+
+The sndr, dnl and inl rows come from a behavioural model of the whole 9-bit pipeline (crossboost/model.py), run by
+the model bench at each corner. The bench first runs the amp_dc, noise, comparators and track benches at that corner
+on the same netlists as above, and takes from them stage one's parameters, listed in the following table.
+
+.. list-table:: Stage-one parameters of the model and the block run that gives each
+   :header-rows: 1
+   :widths: 34 22 44
+
+   * - Parameter
+     - Block run
+     - Use in the model
+   * - Incremental-gain curve, summing-node input against output
+     - amp_dc
+     - The output solves out + vx(out) / beta = 4 Vin - D Vref, with beta = 0.22
+   * - Time constant, slew rate, time from DAC enable to the read
+     - track, hold phase of D = -3 and +3
+     - Slewing, then exponential settling from the reset level
+   * - Relative output error and each code's DAC level offset
+     - track, nine held conversions covering D = -3 to +3
+     - Added to the residue
+   * - Threshold error of each comparator
+     - comparators
+     - Added to each threshold
+   * - Input-referred noise, .noise plus kT/C
+     - noise
+     - Gaussian, fixed seed, at the sampling instant
+   * - Input track delay and comparator skew against level
+     - track
+     - Sampling instants of the MDAC and the comparators
+
+Stages two and three are copies of stage one with half its capacitance, so their noise is larger by the square root
+of 2, and stage four is a 3-bit flash whose seven comparators have the spread of stage one's six. The output code is
+64 D1 + 16 D2 + 4 D3 + D4. SNDR is taken from a coherent 4096-point record of a sine 1 dB below full scale, 821 cycles
+(1.002 MHz), and the same record at 1973 cycles (2.408 MHz, near Nyquist) is printed as sndr_nyquist_db. DNL and INL
+come from the code density of a ramp of 64 samples a code over 1.02 times full scale, end codes left out. In single
+runs outside CI the model bench took 3.5 to 5.1 CPU-minutes a corner.
+
+The following table gives the model's figures at each corner of the same CI run.
+
+.. list-table:: Model figures, CI run of commit c45fbd4
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - SNDR near 1 MHz, dB
+     - 54.44
+     - 54.45
+     - 54.14
+   * - SNDR near 2.4 MHz, dB
+     - 54.38
+     - 54.41
+     - 54.16
+   * - SNDR near 1 MHz with an ideal stage-four flash, dB
+     - 54.43
+     - 54.46
+     - 54.14
+   * - Largest DNL, LSB
+     - 0.196
+     - 0.148
+     - 0.165
+   * - Largest INL, LSB
+     - 0.252
+     - 0.252
+     - 0.254
+
+The ideal 9-bit quantiser gives 54.9 dB for the same record. The stage-four flash costs little because its comparator
+spread at a nominal corner is a few millivolts. model_check runs a 14-point staircase of the whole stage on
+transistors, two points inside each end of every code's segment 25 mV from the thresholds, and the noiseless model
+on the same inputs, codes and Vref. The residues agree within 0.105 mV (tt), 0.030 mV (ss_cold) and 0.044 mV
+(ff_hot), without any offset removed.
+
 7 Amplifier gain with and without the cross-coupled pair
 ========================================================
 
 The least incremental differential gain over +-0.5 V of output is given in the following table for every corner and
 temperature, with the pair and with the pair removed. Each row keeps its corner's process, supply and passives and
-sets the temperature. The figures come from the amp_dc bench in CI's sign-off run of commit cb06c84 (configuration
+sets the temperature. The figures come from the amp_dc bench in CI's sign-off run of commit c45fbd4 (configuration
 stage1). The gain with the pair is that of the extracted core. The plain copy needs separate cascode gate ports that
 the drawn cell does not have, so its gain comes from the schematic, and the difference between the two columns also
 holds the difference between the two netlists. The cancelled share is 1 - 10^(-difference/20), the part of the first
 stage's output conductance that the pair cancels.
 
-.. list-table:: Least incremental gain, amp_dc bench, CI run of commit cb06c84
+.. list-table:: Least incremental gain, amp_dc bench, CI run of commit c45fbd4
    :header-rows: 1
    :widths: 16 16 22 22 12 12
 
@@ -500,7 +579,7 @@ stage's output conductance that the pair cancels.
      - 0.60
 
 The pair adds 3.7 to 8.1 dB, least at ss_cold and 125 C. The drawn core alone, in its own configuration (core, CI run
-of commit cb06c84), gives 100.03, 102.81 and 94.50 dB at tt, ss_cold and ff_hot, the same figures as the stage
+of commit c45fbd4), gives 100.03, 102.81 and 94.50 dB at tt, ss_cold and ff_hot, the same figures as the stage
 configuration's runs at 27, -40 and 125 C. The pair must never cancel the whole output conductance, or the first stage
 latches, and amp_dc then reads 0 dB. The largest share met at the crossing corners is 0.84 (ss, 1.62 V, low
 resistors, 125 C, `make crossings` on commit b867bcb, extracted core).
@@ -516,12 +595,12 @@ a sign-off run folder, and the run is named under each plot.
 
 The figure below shows the residue of the 32-point staircase against the input at the three corners, with the ideal
 4 Vin - D Vref, and the error left after one fitted offset. It comes from the nominal stage runs in CI's sign-off run
-of commit cb06c84 (configuration stage1, extracted core).
+of commit c45fbd4 (configuration stage1, extracted core).
 
 .. figure:: residue_transfer.png
    :width: 600px
 
-   Residue and residue error, stage bench, CI run of commit cb06c84, extracted core
+   Residue and residue error, stage bench, CI run of commit c45fbd4, extracted core
 
 At every corner the error rises within each code's segment and falls where the code changes, so it follows the
 residue itself. A straight-line fit of the error against the residue on the same sample tables gives 0.18%, 0.17% and
@@ -530,16 +609,36 @@ residue itself. A straight-line fit of the error against the residue on the same
 8.2 Gain against output
 -----------------------
 
-The incremental gain against differential output, with and without the pair at every corner and temperature, is drawn
-into amp_gain.png from the amp_dc bench's amp_dc_curve.txt. The run of commit cb06c84 predates that file, so the
-figure will come from the next sign-off run.
+The figure below shows the incremental gain against differential output at every corner and temperature, with the
+pair (extracted core) and without it (schematic), from the amp_dc bench's sweeps in CI's sign-off run of commit
+c45fbd4. The gain is flat within about 1 dB over +-0.5 V, because the pair is driven from the cascode nodes, which
+barely swing.
+
+.. figure:: amp_gain.png
+   :width: 600px
+
+   Incremental gain against output, amp_dc bench, CI run of commit c45fbd4
 
 8.3 Model
 ---------
 
-The model's spectra of a -1 dBFS sine near 1 MHz and near 2.4 MHz, and its DNL and INL, are drawn into one figure a
-corner (model_tt.png, model_ss_cold.png, model_ff_hot.png) from the model bench's run folder. The model is not yet run,
-so these figures are not drawn yet.
+The figures below show the model's spectra of a sine 1 dB below full scale near 1 MHz and near 2.4 MHz, and its DNL
+and INL from the code-density ramp, one figure a corner, from the model bench in the same CI run.
+
+.. figure:: model_tt.png
+   :width: 600px
+
+   Pipeline model at tt, CI run of commit c45fbd4
+
+.. figure:: model_ss_cold.png
+   :width: 600px
+
+   Pipeline model at ss_cold, CI run of commit c45fbd4
+
+.. figure:: model_ff_hot.png
+   :width: 600px
+
+   Pipeline model at ff_hot, CI run of commit c45fbd4
 
 9 Layout of the core
 ====================
@@ -554,10 +653,10 @@ the top cell. The GDS is built from the script and never committed.
 
    Drawn core, generated by layout/core.py (`make layout`) from the committed script
 
-The core's own checks are given in the following table, from CI's run of commit cb06c84 in configuration core
+The core's own checks are given in the following table, from CI's run of commit c45fbd4 in configuration core
 (`signoff run signoff/core.toml`, SIGNOFF PASS).
 
-.. list-table:: Drawn core, CI run of commit cb06c84, configuration core
+.. list-table:: Drawn core, CI run of commit c45fbd4, configuration core
    :header-rows: 1
    :widths: 40 25 35
 

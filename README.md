@@ -24,15 +24,23 @@ the kit. The stage top is spice/stage1.spice. The core (amplifier and CMFB) is d
 build/gds/core.gds and the plot doc/core_layout.png; every bench that instantiates the core simulates its extracted
 netlist.
 
+The rest of the 9-bit pipeline (2.5, 2.5, 2.5 and 3 bits) is a Python model, crossboost/model.py. It takes stage
+one's incremental-gain curve, settling, DAC level and charge errors, comparator offsets, noise, input track delay and
+sampling skew from short runs of the amp_dc, noise, comparators and track benches at the corner
+(crossboost/blocks.py), scales stages two and three from stage one, and gives SNDR, DNL and INL. The digital error
+correction that aligns and sums the four stage codes into 9 bits is rtl/dec.sv (doc/dec.rst).
+
 ## 2 Results
 
 The table gives each row of the specification with its worst figure over corners, temperatures and mismatch samples,
-from CI's sign-off runs of commit cb06c84 on a clean clone (`signoff run signoff/stage1.toml`, SIGNOFF OPEN, and
-`signoff run signoff/core.toml`, SIGNOFF PASS). In every bench that instantiates the core (amplifier and CMFB) the core
+from CI's sign-off runs of commit c45fbd4 on a clean clone (`signoff run signoff/stage1.toml` and `signoff run
+signoff/core.toml`, both SIGNOFF PASS). In every bench that instantiates the core (amplifier and CMFB) the core
 is its netlist extracted from the drawn layout, and the other blocks are schematics with estimated wire loads, so
 "extracted core" below means the extracted core inside an otherwise schematic bench. The gain without the pair comes
-from the schematic alone, and no figure comes from the model, which is not built yet. Rows not met or not built stand in
-signoff/pending, which CI prints. The last column names the configuration of the run.
+from the schematic alone. The stage's own figures equal those of the earlier CI run of commit cb06c84 to the digits
+given. signoff labels every stage1 row as measured on the schematic, which CI prints as a 'tool:' item of
+signoff/pending; the Source column here names the netlist from each run's cells header. The last column names the
+configuration of the run.
 
 | Row | Limit | Worst figure | Where | Source | Run |
 |---|---|---|---|---|---|
@@ -52,16 +60,28 @@ signoff/pending, which CI prints. The last column names the configuration of the
 | stage_decisions (own row, nominal runs) | <= 45 mV | 0 mV (14.9 mV in ss_cold sample 4) | every corner | extracted core | stage1 |
 | track_spread (own row) | <= 0.2 ns | 0.052 ns | ss_cold | extracted core | stage1 |
 | core DRC (KLayout and Magic), LVS | zero errors, match | zero errors, match | | drawn core | core |
-| sndr, sndr_stretch, dnl, inl, model_agreement | | not built | | | |
-| dec_function, dec_reset, dec_routing, dec_setup, dec_hold | | not built | | | |
+| sndr (-1 dBFS sine near 1 MHz) | >= 52.5 dB | 54.14 dB | ff_hot | model fed by block runs on the extracted core | stage1 |
+| sndr_stretch | >= 54 dB | 54.14 dB | ff_hot | model | stage1 |
+| dnl (largest magnitude, code density) | none | 0.196 LSB | tt | model | stage1 |
+| inl (largest magnitude) | none | 0.254 LSB | ff_hot | model | stage1 |
+| model_agreement (14-point staircase) | <= 1 mV | 0.105 mV | tt (0.030 ss_cold, 0.044 ff_hot) | model against extracted core | stage1 |
+| dec_function (model vectors) | 0 | 0 of 1,200 | | RTL in Icarus | stage1 |
+| dec_reset (unknown bits after reset) | 0 | 0 at 46 instants | | RTL in Icarus | stage1 |
+| dec_routing | 0 | 0 | | stock flow, sky130hd | stage1 |
+| dec_setup (5% derate) | >= 0 ns | 4.032 ns | ss_n40C_1v60 library | routed block, OpenSTA | stage1 |
+| dec_hold (5% derate) | >= 0 ns | 0.120 ns | ff_n40C_1v95 library | routed block, OpenSTA | stage1 |
 
 Beside the rows, the stage prints Vref at the pins (498.4 to 498.7 mV) and its largest residue (466.1 mV, ff_hot), and
 the track bench prints the comparators' sampling skew against the MDAC for the model: 0.31 ns at tt, 0.17 ns at
 ff_hot and -2.19 ns at ss_cold (comparators first), which moves by 2.90 ns with level at ss_cold. In the same bench
 every gate-source and gate-drain voltage of the input boosters stays within the supply pin's own peak (0.5 mV to spare
-at ff_hot), and VCMI moves by 3.7 mV at most over the input levels as they are sampled. The drawn core is
-13,985 um2 with 761 fF of extracted wiring. Both planted faults are caught: the PMOS cascodes drawn at 0.28 um by
-dc_gain (0 dB at every corner), and the cascode gates strapped to their own half by the core's LVS.
+at ff_hot), and VCMI moves by 4.6 mV at most (ff_hot) over the input levels as they are sampled. The model prints a
+second SNDR near Nyquist (2.408 MHz) of 54.16 to 54.41 dB, and 54.14 to 54.46 dB with an ideal stage-four flash
+(doc/datasheet.rst, section 6.1, gives the model and its parameters). The drawn core is 13,985 um2 with 761 fF of
+extracted wiring. All four planted faults are caught: the PMOS cascodes drawn at 0.28 um by dc_gain (0 dB at every
+corner), the cascode gates strapped to their own half by the core's LVS, one MDAC unit drawn 10.03 um a side instead
+of 11.03 um by sndr (40.2 to 40.4 dB), and stage two's half-period delay left out of the error correction by
+dec_function (504 of 1,200 vectors wrong).
 
 At the nine crossing corners that the specification's ranges allow beyond these three (doc/crossings.rst, `make
 crossings` on commit b867bcb, and for the track bench on commit 441560d, nominal, core extracted) every row is met.
@@ -83,6 +103,13 @@ make stage test
 CORNER=ss_cold` runs one bench at one corner, `make gmid` sweeps the gm/ID tables into build/gmid, and `make switches`
 sweeps the transmission gates' Ron against level (doc/switch_ron.png). `make crossings` runs each block's shortest bench
 at the corners that the specification's ranges allow beyond the sign-off's three, and writes doc/crossings.rst.
+
+`make bench BENCH=model` runs the block benches and the pipeline model at one corner, and `make bench
+BENCH=model_check` the 14-point staircase on transistors against the model. `make dec` runs the error correction's
+testbench and reset test in Icarus, and `make dec-flow` the stock OpenROAD flow with its routing violations and worst
+slack. `make plots RUN=build/signoff/stage1 LABEL=text` draws the datasheet's curves from a sign-off run folder into
+doc/, and `python3 -m crossboost.model_bench summary --run FOLDER` lists the model's figures at every corner of a run
+with the worst.
 
 ## 4 Sign-off
 
@@ -144,6 +171,8 @@ against 160 aimed at and the plan's 180. Eight cores finish it in 35 minutes, bu
 
 ## 6 Documents
 
-doc/design_review.rst holds the design review's failing cases, their fixes and the runs that show them.
+doc/datasheet.rst is the datasheet for designers who use the IP: pins, operating conditions, timing, results over
+corners and mismatch, the amplifier's gain with and without the pair, and the main curves. doc/dec.rst describes the
+error correction. doc/design_review.rst holds the design review's failing cases, their fixes and the runs that show them.
 doc/design_notes.rst holds every design failure met so far, with its cause and fix. doc/crossings.rst holds the
 shortest benches at the crossing corners, written by crossboost/crossings.py.
