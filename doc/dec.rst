@@ -113,8 +113,9 @@ cells, 2,461 um2 of cells on a die of 4,954 um2.
 6 Results
 =========
 
-The following figures come from `signoff sim signoff/stage1.toml dec_sim` and `dec_flow` on the RTL and on the routed
-block. CPU times are user plus system of the whole command.
+The following figures come from the dec_sim and dec_flow benches in CI's sign-off run of commit c45fbd4 (configuration
+stage1, SIGNOFF PASS), on the RTL and on the routed block. The CPU times are user plus system of the whole command in
+single runs with `signoff sim` outside CI.
 
 .. list-table::
    :header-rows: 1
@@ -146,5 +147,5 @@ block. CPU times are user plus system of the whole command.
      - dec_flow, routed block
 
 The testbench drives X on every code outside its valid half period, so a code captured on the wrong edge fails. The
-planted fault tests/faults/dec_stage2_undelayed.patch leaves out stage two's half-period delay, and dec_function
-then fails with 504 of the 1,200 vectors wrong.
+planted fault tests/faults/dec_stage2_undelayed.patch leaves out stage two's half-period delay, and in the same CI run
+dec_function then failed with 504 of the 1,200 vectors wrong.

@@ -43,8 +43,10 @@ that shows the fix. A run listed as open has not been made yet, and the item sta
    * - R4
      - A one-gain model predicts 1.14 mV at 0.5 V output where the transistors give 0.3 mV.
      - costs model_agreement
-     - Noiseless model with the incremental-gain curve and a charge-injection term.
-     - open: model_check is not built
+     - Noiseless model with the incremental-gain curve, a relative output error and each code's DAC level offset from
+       the track bench's held conversions.
+     - model_check at all three corners in CI's sign-off run of commit c45fbd4: 0.105 mV (tt), 0.030 mV (ss_cold) and
+       0.044 mV (ff_hot) over 14 points, no offset removed
    * - R5
      - A transmission gate sized at tt is 11 to 17 kohm between 0.9 and 1.0 V at ss_cold.
      - costs settling at ss_cold
@@ -81,7 +83,9 @@ that shows the fix. A run listed as open has not been made yet, and the item sta
      - The SNDR split gave stage one all that was left after quantisation, leaving out stages two to four.
      - costs sndr_stretch margin
      - Stage one's share is 0.43 mV rms.
-     - open: the pipeline model is not built
+     - model bench in CI's sign-off run of commit c45fbd4, which prints SNDR with stages two and three scaled from stage
+       one and stage four with its comparator spread, and again with stage four ideal: 54.44 and 54.43 dB (tt), 54.45
+       and 54.46 dB (ss_cold), 54.14 and 54.14 dB (ff_hot)
    * - S1
      - At ss_cold an input switch sized to Ron C = 2 ns at 1.0 V has about 0.1 ns at 0.8 V, so a 1 MHz sine is sampled
        with level-dependent delay (about 0.6 mV rms of distortion) that a held staircase never shows.

@@ -77,7 +77,7 @@ ff_hot and -2.19 ns at ss_cold (comparators first), which moves by 2.90 ns with 
 every gate-source and gate-drain voltage of the input boosters stays within the supply pin's own peak (0.5 mV to spare
 at ff_hot), and VCMI moves by 4.6 mV at most (ff_hot) over the input levels as they are sampled. The model prints a
 second SNDR near Nyquist (2.408 MHz) of 54.16 to 54.41 dB, and 54.14 to 54.46 dB with an ideal stage-four flash
-(doc/datasheet.rst, section 6.1, gives the model and its parameters). The drawn core is 13,985 um2 with 761 fF of
+(the datasheet, section 6.1, gives the model and its parameters). The drawn core is 13,985 um2 with 761 fF of
 extracted wiring. All four planted faults are caught: the PMOS cascodes drawn at 0.28 um by dc_gain (0 dB at every
 corner), the cascode gates strapped to their own half by the core's LVS, one MDAC unit drawn 10.03 um a side instead
 of 11.03 um by sndr (40.2 to 40.4 dB), and stage two's half-period delay left out of the error correction by
@@ -132,16 +132,21 @@ faults). .ci/run prints the CPU time of each whole `signoff run`.
 | amp_dc | 0.08 | 21 (9 stage, 3 core, 9 fault) | 1.7 | ss_cold, three temperatures, working tree of b867bcb |
 | amp_loop, three output levels | 1.7 | 9 | 15.4 | ss_cold, three temperatures, the same |
 | noise | 0.08 | 3 | 0.2 | ss_cold, the same |
-| track | 4.2 | 3 | 12.6 | ss_cold, commit 441560d |
+| track, 18 conversions | 3.7 | 3 | 11.1 | ss_cold, commit c6d7c83 |
 | stage | 12.9 | 15 (3 plain, 12 mismatch) | 194 | ss_cold, commit cb06c84 (11.4 for the deck of commit 2e2bb7c, measured beside it) |
 | startup | 5.0 | 3 | 15.0 | ss_cold, commit cb06c84 |
 | comparators | 1.3 | 24 (mismatch) | 31.2 | ss_cold, the same |
+| model (amp_dc, noise, comparators and track, then the pipeline) | 4.6 | 6 (3 plain, 3 fault) | 27.6 | ss_cold, commit c6d7c83 |
+| model_check (amp_dc and track, then 17 conversions of the stage) | 8.9 | 3 | 26.7 | ss_cold, the same |
+| dec_sim | 0.05 | 2 (1 plain, 1 fault) | 0.1 | working tree of 69b3c0c |
+| dec_flow | 4.2 | 1 | 4.2 | commit 221247b |
 | core DRC, LVS, extraction, layout fault | | 1 | 0.5 | CI's core run |
-| Sum of the above | | | 272 | |
-| CI, whole (both `signoff run`) | | | 259.0 | CI on a clean clone, commit cb06c84: user plus system of each run, 35 minutes on eight otherwise idle cores |
+| Sum of the above | | | 328 | |
+| CI, whole (both `signoff run`) | | | 271.2 | CI on a clean clone, commit c45fbd4: user plus system of each run, 43 minutes on eight cores |
 
-The stage run misses its 5 CPU-minute target after three recorded attempts, and with it the whole CI misses the 160
-CPU-minutes aimed at. Its time goes where latches, gates and switches move. A profile of six conversions at tt (commit
+The sum of single runs overstates CI, because most stage runs are at tt and ff_hot, which take less than ss_cold. The
+stage run misses its 5 CPU-minute target after four recorded attempts, and with it the whole CI misses the plan's
+budget of 180 CPU-minutes. Its time goes where latches, gates and switches move. A profile of six conversions at tt (commit
 d4c3f6e, ngspice's rusage) gave about 800 accepted and 270 rejected time points a conversion at 3.6 Newton iterations
 each, with three quarters of the time in device evaluation, one ninth in factoring, and about 20 CPU-seconds a run spent
 expanding the kit's subcircuits before the transient starts. The points gather at the clock edges: about 75 in the
@@ -160,14 +165,18 @@ The attempts, each on the stage's run deck:
    six conversions took 114.5 CPU-seconds, 13% less.
 3. reltol 2e-3 in the stage deck (commit 28ee1f6, whole staircase): 18% less at ss_cold (501 against 611
    CPU-seconds), but 16 wrong codes at ff_hot, so reltol stays at 1e-3.
+4. trtol 20 in the stage deck, against ngspice's default of 7 (commit 2bdfb18, whole staircase at tt, both run side by
+   side): 384.8 against 622.7 CPU-seconds, 38% less, but a decision lay 139.5 mV past its threshold and the residue
+   error moved from 0.848 to 1.043 mV, so trtol stays at its default.
 
 The bootstrapped input switches, the wider flip gates and the comparators' wider sampling gates came after the second
 attempt and gave back part of it, and the smoothed booster clocks, the heavier P1E wiring and the track bench with the
 amplifier in its loop (4.2 CPU-minutes a run at reltol 5e-4, against 0.3 before) added more. CPU time on this machine
 also moves between measurements by more than a tenth: the stage deck of commit 2e2bb7c took 11.4 CPU-minutes at
-ss_cold beside the one of commit cb06c84, where it had taken 10.2 earlier. CI took 259 CPU-minutes on commit cb06c84,
-against 160 aimed at and the plan's 180. Eight cores finish it in 35 minutes, but a two-core machine would need about
-130 minutes, past the 120 in which a CI run must finish.
+ss_cold beside the one of commit cb06c84, where it had taken 10.2 earlier. The pipeline model, model_check and the
+error correction's flow then added about 60 CPU-minutes of single runs, of which CI showed 12 more CPU-minutes in all
+(259.0 on commit cb06c84, 271.2 on commit c45fbd4). Eight cores finish CI in 43 minutes, but a two-core machine would
+need about 136 minutes, past the 120 in which a CI run must finish.
 
 ## 6 Documents
 
