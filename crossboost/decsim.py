@@ -32,9 +32,9 @@ def figure(text, name):
     return int(found[0])
 
 
-def run(command, folder, log_name):
-    """Runs command in folder, keeps its output in log_name, and returns the output."""
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+def run(command, folder, log_name, cwd=None):
+    """Runs command (in cwd, default folder), keeps its output in folder/log_name, and returns the output."""
+    result = subprocess.run(command, cwd=cwd or folder, capture_output=True, text=True)
     output = result.stdout + result.stderr
     (folder / log_name).write_text(output)
     if result.returncode != 0:
@@ -43,7 +43,7 @@ def run(command, folder, log_name):
 
 
 def write_vectors(path):
-    run([sys.executable, "-m", "crossboost.model", "vectors", str(path)], ROOT, "model.log")
+    run([sys.executable, "-m", "crossboost.model", "vectors", str(path)], path.parent, "model.log", cwd=ROOT)
     if not path.is_file() or path.stat().st_size == 0:
         raise DecSimError(f"the model wrote no vectors to {path}")
 

@@ -119,12 +119,12 @@ class Stage:
         return self.amplifier.settled(final)
 
 
-def delayed(signal, times, delay, level_of):
-    """Samples of signal(t) at each time plus the delay that the level at that time gives."""
+def delayed(signal, times, delay):
+    """Samples of signal(t) at each time plus the delay that the input at that time gives."""
     if delay is None:
         return signal(times)
     levels, seconds = delay
-    return signal(times + np.interp(level_of(signal(times)), levels, seconds))
+    return signal(times + np.interp(signal(times), levels, seconds))
 
 
 # ------------------------------------------------------------------------------
@@ -143,9 +143,8 @@ class Pipeline:
         """
         rng = np.random.default_rng(self.seed)
         first = self.stages[0]
-        level = lambda v: v
-        sampled = delayed(signal, times, first.mdac_delay, level)
-        compared = delayed(signal, times, first.comparator_delay, level)
+        sampled = delayed(signal, times, first.mdac_delay)
+        compared = delayed(signal, times, first.comparator_delay)
         bits_all, codes = [], []
         v, v_compared = sampled, compared
         for stage in self.stages:

@@ -325,3 +325,25 @@ def test_summary_with_a_missing_figure_fails(tmp_path):
     (folder / "command.log").write_text("model: ngspice exited with 1\n")
     with pytest.raises(model_bench.BenchError):
         model_bench.summary(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Input track delay
+# ------------------------------------------------------------------------------
+def nyquist_sndr(first):
+    pipeline = model.Pipeline([first, model.Stage(0.5), model.Stage(0.5), model.Stage(0.5, flash=True)])
+    signal, times, _ = model.sine(0.5, model.CYCLES_NYQUIST)
+    codes, _ = pipeline.convert(signal, times, noise=False)
+    return model.sndr_db(codes, model.CYCLES_NYQUIST)
+
+
+def test_constant_delay_costs_nothing():
+    levels = np.array([-0.5, 0.5])
+    delay = (levels, np.array([1e-9, 1e-9]))
+    first = model.Stage(0.5, mdac_delay=delay, comparator_delay=delay)
+    assert nyquist_sndr(first) == pytest.approx(nyquist_sndr(model.Stage(0.5)), abs=0.2)
+
+
+def test_delay_moving_with_level_distorts():
+    delay = (np.array([-0.5, 0.5]), np.array([0.0, 1e-9]))
+    assert nyquist_sndr(model.Stage(0.5, mdac_delay=delay)) < nyquist_sndr(model.Stage(0.5)) - 3
