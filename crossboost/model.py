@@ -15,6 +15,8 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
+from crossboost import residue
+
 FS = 5e6                 # conversion rate, Hz
 RECORD = 4096            # points of the coherent record
 BACKOFF_DB = 1.0         # sine amplitude below full scale
@@ -97,7 +99,7 @@ class Stage:
     def thresholds(self):
         if self.flash:
             return np.array([(j - 3) / 4 for j in range(7)]) * self.vref
-        return np.array([(2 * j - 5) / 8 for j in range(6)]) * self.vref
+        return np.array(residue.thresholds(self.vref))
 
     def decide(self, v):
         """Thermometer bits, one column a comparator."""

@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from crossboost import blocks, model, ngspice, samples
+from crossboost import blocks, model, ngspice, residue, samples
 
 VREF_NOMINAL = 0.499     # V at the pins, with the ladder's current through the source resistance
 EDGE_MARGIN = 0.025      # V inside each comparator threshold
@@ -36,9 +36,8 @@ class BenchError(RuntimeError):
 # ------------------------------------------------------------------------------
 def segment_ends(vref=VREF_NOMINAL, margin=EDGE_MARGIN, full=0.49):
     """Both ends of every code's input segment, EDGE_MARGIN inside its thresholds: 14 points."""
-    edges = [(2 * k - 5) * vref / 8 for k in range(6)]
     points = [-full]
-    for edge in edges:
+    for edge in residue.thresholds(vref):
         points += [edge - margin, edge + margin]
     return np.array(points + [full])
 
