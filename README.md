@@ -38,9 +38,9 @@ signoff/core.toml`, both SIGNOFF PASS). In every bench that instantiates the cor
 is its netlist extracted from the drawn layout, and the other blocks are schematics with estimated wire loads, so
 "extracted core" below means the extracted core inside an otherwise schematic bench. The gain without the pair comes
 from the schematic alone. The stage's own figures equal those of the earlier CI run of commit cb06c84 to the digits
-given. signoff labels every stage1 row as measured on the schematic, which CI prints as a 'tool:' item of
-signoff/pending; the Source column here names the netlist from each run's cells header. The last column names the
-configuration of the run.
+given, and CI's run of commit d69e499 wrote the same values.csv. signoff labels every stage1 row as measured on the
+schematic, which CI prints as a 'tool:' item of signoff/pending; the Source column here names the netlist from each
+run's cells header. The last column names the configuration of the run.
 
 | Row | Limit | Worst figure | Where | Source | Run |
 |---|---|---|---|---|---|
@@ -143,6 +143,7 @@ faults). .ci/run prints the CPU time of each whole `signoff run`.
 | core DRC, LVS, extraction, layout fault | | 1 | 0.5 | CI's core run |
 | Sum of the above | | | 328 | |
 | CI, whole (both `signoff run`) | | | 271.2 | CI on a clean clone, commit c45fbd4: user plus system of each run, 43 minutes on eight cores |
+| CI, whole, again | | | 341.8 | CI on a clean clone, commit d69e499, same figures to the last digit: 57 minutes on eight cores |
 
 The sum of single runs overstates CI, because most stage runs are at tt and ff_hot, which take less than ss_cold. The
 stage run misses its 5 CPU-minute target after four recorded attempts, and with it the whole CI misses the plan's
@@ -175,8 +176,11 @@ amplifier in its loop (4.2 CPU-minutes a run at reltol 5e-4, against 0.3 before)
 also moves between measurements by more than a tenth: the stage deck of commit 2e2bb7c took 11.4 CPU-minutes at
 ss_cold beside the one of commit cb06c84, where it had taken 10.2 earlier. The pipeline model, model_check and the
 error correction's flow then added about 60 CPU-minutes of single runs, of which CI showed 12 more CPU-minutes in all
-(259.0 on commit cb06c84, 271.2 on commit c45fbd4). Eight cores finish CI in 43 minutes, but a two-core machine would
-need about 136 minutes, past the 120 in which a CI run must finish.
+(259.0 on commit cb06c84, 271.2 on commit c45fbd4). The next CI run, of commit d69e499, whose changes since c45fbd4
+touch no bench and gave the same values.csv, took 341.8 CPU-minutes and 57 minutes on eight cores, a quarter more, with
+nothing else of this project running, so CPU time on this machine moves with what else the host carries. Eight cores
+finish CI within an hour, but a two-core machine would need about 136 to 171 minutes, past the 120 in which a CI run
+must finish.
 
 ## 6 Documents
 
