@@ -21,6 +21,14 @@ class BlockError(ValueError):
     """A block run's output that is missing, garbled or from no working stage."""
 
 
+def _columns(path, names, least_rows):
+    """The named columns of a block run's table; a missing or garbled table is a BlockError."""
+    try:
+        return ngspice.columns(path, names, least_rows=least_rows)
+    except ngspice.TableError as error:
+        raise BlockError(str(error)) from None
+
+
 # ------------------------------------------------------------------------------
 # Amplifier curve
 # ------------------------------------------------------------------------------
@@ -30,10 +38,7 @@ def amplifier_curve(path, span=0.6):
     The input is taken relative to its value at zero output, where the bench has cancelled the
     offset; the output spans at least +-span.
     """
-    try:
-        table = ngspice.columns(path, ("vo", "vi"), least_rows=20)
-    except ngspice.TableError as error:
-        raise BlockError(str(error)) from None
+    table = _columns(path, ("vo", "vi"), 20)
     output, inputs = np.array(table["vo"]), np.array(table["vi"])
     turn = int(np.argmax(output))
     grid = np.linspace(-span, span, 241)
@@ -120,10 +125,7 @@ def track_delays(log):
 
 def held_points(path):
     """Held conversions of the track bench: Vin, output, Vref and code, each an array."""
-    try:
-        table = ngspice.columns(path, ("vin", "vout", "vref", "code"), least_rows=5)
-    except ngspice.TableError as error:
-        raise BlockError(str(error)) from None
+    table = _columns(path, ("vin", "vout", "vref", "code"), 5)
     points = {name: np.array(values) for name, values in table.items()}
     if np.any(points["code"] != np.round(points["code"])) or np.any(np.abs(points["code"]) > 3):
         raise BlockError(f"{path}: a code is not an integer from -3 to 3")
@@ -139,10 +141,7 @@ def held_points(path):
 def settling(path, vref, period=200e-9, first=10e-9):
     """Linear time constant, slew rate and time from the DAC enable to the read, from the track
     bench's output over its two held conversions of largest residue (codes -3 and +3)."""
-    try:
-        table = ngspice.columns(path, ("time", "vout_pins"), least_rows=100)
-    except ngspice.TableError as error:
-        raise BlockError(str(error)) from None
+    table = _columns(path, ("time", "vout_pins"), 100)
     time, vout = np.array(table["time"]), np.array(table["vout_pins"])
     results = []
     for conversion in (6, 14):
