@@ -8,10 +8,9 @@ CORNER  ?= tt
 
 .PHONY: setup stage test signoff bench gmid switches layout plots dec dec-flow crossings pending clean
 
-# fresh machine; matplotlib only draws the datasheet curves
+# fresh machine
 setup:
 	bash .ci/install
-	$(PYTHON) -m pip install --quiet matplotlib
 
 # main job: the whole stage at one corner, residue error and codes
 stage:
