@@ -2,8 +2,9 @@
 # decsim.py  Error-correction testbench and reset test in Icarus
 # ==============================================================================
 """Command of the dec_sim bench: writes the model's vectors into $SIGNOFF_DIR, runs the
-self-checking testbench and the reset test of rtl/dec.sv in Icarus, and prints failures and
-unknown_outputs. Any tool that fails, or a figure that is missing, makes it exit non-zero.
+self-checking testbench and the reset test of rtl/dec.sv in Icarus, and prints failures,
+unknown_outputs and valid_errors. Any tool that fails, or a figure that is missing, makes it
+exit non-zero.
 """
 
 import argparse
@@ -48,9 +49,9 @@ def write_vectors(path):
         raise DecSimError(f"the model wrote no vectors to {path}")
 
 
-def simulate(bench, top, folder, plusargs=()):
+def simulate(rtl, bench, top, folder, plusargs=()):
     image = folder / f"{top}.vvp"
-    run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(image), "-s", top, str(RTL), str(BENCHES / bench)],
+    run(["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-o", str(image), "-s", top, str(rtl), str(BENCHES / bench)],
         folder, f"{top}.compile.log")
     return run(["vvp", "-n", str(image), *plusargs], folder, f"{top}.log")
 
@@ -60,6 +61,7 @@ def main(argv=None):
     parser.add_argument("--vectors", type=Path, help="vector file to use instead of the model's")
     parser.add_argument("--folder", type=Path, default=Path(os.environ.get("SIGNOFF_DIR", "build/dec_sim")))
     parser.add_argument("--period-ns", type=float, default=200.0)
+    parser.add_argument("--rtl", type=Path, default=RTL, help="error correction to simulate instead of rtl/dec.sv")
     args = parser.parse_args(argv)
 
     folder = args.folder.resolve()
@@ -69,21 +71,28 @@ def main(argv=None):
         if not args.vectors:
             write_vectors(vectors)
 
-        output = simulate("dec_tb.sv", "dec_tb", folder, [f"+vectors={vectors}", f"+period_ns={args.period_ns}"])
+        rtl = args.rtl.resolve()
+        output = simulate(rtl, "dec_tb.sv", "dec_tb", folder, [f"+vectors={vectors}", f"+period_ns={args.period_ns}"])
         failures = figure(output, "failures")
         summary = re.search(r"(?m)^(\d+) vectors checked.*$", output)
         if not summary or int(summary.group(1)) == 0:
             raise DecSimError("the testbench checked no vectors")
 
-        output = simulate("dec_reset_tb.sv", "dec_reset_tb", folder)
+        output = simulate(rtl, "dec_reset_tb.sv", "dec_reset_tb", folder)
         unknown = figure(output, "unknown_outputs")
+        valid_errors = figure(output, "valid_errors")
+        instants = re.search(r"(?m)^(\d+) instants checked\s*$", output)
+        if not instants or int(instants.group(1)) == 0:
+            raise DecSimError("the reset test checked no instants")
     except DecSimError as error:
         print(f"dec_sim: {error}", file=sys.stderr)
         return 1
 
     print(summary.group(0))
     print(f"failures = {failures}")
+    print(instants.group(0).strip())
     print(f"unknown_outputs = {unknown}")
+    print(f"valid_errors = {valid_errors}")
     return 0
 
 

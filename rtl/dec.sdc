@@ -27,4 +27,4 @@ set_false_path -from [get_ports RST_N]
 # ------------------------------------------------------------------------------
 # Outputs
 # ------------------------------------------------------------------------------
-set_output_delay [expr {$input_share * $period}] -clock clk [get_ports {CODE[*]}]
+set_output_delay [expr {$input_share * $period}] -clock clk [get_ports {CODE[*] CODE_VALID}]

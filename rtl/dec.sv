@@ -8,7 +8,8 @@ module dec (
     input  logic [5:0] T2,
     input  logic [5:0] T3,
     input  logic [6:0] T4,
-    output logic [8:0] CODE
+    output logic [8:0] CODE,
+    output logic       CODE_VALID
 );
 
     // Every bit is counted, so a bubble in a thermometer code costs one step
@@ -93,10 +94,30 @@ module dec (
         end
 
     // ------------------------------------------------------------------------
+    // Valid flag
+    // ------------------------------------------------------------------------
+    // Stage one's code is the first of a sample to be captured, and the
+    // other three follow it. The flag starts beside it and moves with it
+    // through digit1 and partial, so it is set for exactly those samples whose
+    // four codes were all captured after the release.
+    logic [2:0] filled;
+
+    always_ff @(posedge CLK or negedge reset_n)
+        if (!reset_n) filled <= '0;
+        else          filled <= {filled[1:0], 1'b1};
+
+    // ------------------------------------------------------------------------
     // Sum
     // ------------------------------------------------------------------------
+    // CODE is held at 0 until the flag is through, because the sums before it
+    // mix reset values with live codes.
     always_ff @(posedge CLK or negedge reset_n)
-        if (!reset_n) CODE <= '0;
-        else          CODE <= partial + {6'b0, digit4};
+        if (!reset_n) begin
+            CODE       <= '0;
+            CODE_VALID <= 1'b0;
+        end else begin
+            CODE       <= filled[2] ? partial + {6'b0, digit4} : '0;
+            CODE_VALID <= filled[2];
+        end
 
 endmodule

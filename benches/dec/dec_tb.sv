@@ -22,8 +22,9 @@ module dec_tb;
     logic [5:0] t1 = 'x, t2 = 'x, t3 = 'x;
     logic [6:0] t4 = 'x;
     logic [8:0] code;
+    logic       code_valid;
 
-    dec dut (.CLK(clk), .RST_N(rst_n), .T1(t1), .T2(t2), .T3(t3), .T4(t4), .CODE(code));
+    dec dut (.CLK(clk), .RST_N(rst_n), .T1(t1), .T2(t2), .T3(t3), .T4(t4), .CODE(code), .CODE_VALID(code_valid));
 
     // ------------------------------------------------------------------------
     // Vectors
@@ -135,10 +136,11 @@ module dec_tb;
         #(start + LATENCY * period + period / 4 - $realtime);
         for (int n = 0; n < count; n++) begin
             want = expected[n];
-            if (code !== want) begin
+            if (code !== want || code_valid !== 1'b1) begin
                 failures++;
                 if (failures <= 10)
-                    $display("sample %0d: CODE %0d (%b), expected %0d", n, code, code, expected[n]);
+                    $display("sample %0d: CODE %0d (%b), CODE_VALID %b, expected %0d", n, code, code, code_valid,
+                             expected[n]);
             end
             #(period);
         end
