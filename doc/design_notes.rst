@@ -281,7 +281,7 @@ The following failures were met while the model bench and model_check were broug
 1.7 Error correction
 --------------------
 
-The following failure was met on the error-correction logic in the stock flow.
+The following failures were met on the error-correction logic, in the stock flow and in the reset test.
 
 .. list-table::
    :header-rows: 1
@@ -296,3 +296,9 @@ The following failure was met on the error-correction logic in the stock flow.
      - Stage four's count is registered alone on that edge and added one rising edge later, which makes the latency
        four periods. The flow now repairs at ss_n40C_1v60, and the slack is read at both slow libraries. The worst
        setup slack is 4.03 ns, on the half-period count of stage four.
+   * - Every register left reset on the same edge, so with every stage at full scale CODE read 0, 0, 0, 7, 127 and 511
+       on the rising edges after RST_N rose. The sums of reset values and live codes came out as codes, and the reset
+       test counted only unknown bits, so it passed.
+     - A valid flag follows the first stage-one capture after the release through the alignment registers. CODE_VALID
+       rises with the first whole code, on the sixth rising edge, and CODE is held at 0 until then. The reset test
+       checks both against the codes it drives (valid_errors 0 at 54 instants, dec_sim on commit e82798e).

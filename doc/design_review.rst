@@ -164,3 +164,13 @@ that shows the fix. A run listed as open has not been made yet, and the item sta
      - blocks CI
      - See D1; model_check's 14-point staircase comes with the model.
      - README, section 5
+   * - E12
+     - Every register is released together, so with inputs at full scale CODE reads 0, 0, 0, 7, 127 and 511 after the
+       release, while the document says it stays 0 until the first sample has passed through. The reset test counts
+       only unknown bits.
+     - false pass of dec_reset
+     - A valid flag fills with the pipeline. CODE_VALID rises with the first code whose four stage codes were all
+       captured after the release, on the sixth rising edge after RST_N rises, and CODE is held at 0 until then.
+     - dec_sim on commit e82798e: valid_errors 0 and unknown_outputs 0 at 54 instants over two releases, failures 0
+       of 1,200. The planted valid bugs in tests/cases give valid_errors above 0 (tests/test_decsim.py). dec_flow on the
+       same commit: 0 violations, setup slack 3.654 ns, hold slack 0.135 ns.
