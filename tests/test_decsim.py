@@ -10,6 +10,7 @@ import pytest
 from crossboost import decsim
 
 CASES = Path(__file__).parent / "cases"
+FAULTS = Path(__file__).parent / "faults"
 SMALL = CASES / "dec_vectors_small.txt"
 MAIN_OUTPUT = "16 vectors checked at a 200.0 ns period\nfailures = 0\n"
 RESET_OUTPUT = "54 instants checked\nunknown_outputs = 0\nvalid_errors = 0\n"
@@ -66,12 +67,13 @@ def test_missing_empty_or_garbled_vectors_fail(tmp_path, capsys, content):
     assert "failures =" not in out
 
 
-@pytest.mark.parametrize("patch", ["dec_code_ungated.patch", "dec_valid_early.patch", "dec_valid_late.patch"])
+@pytest.mark.parametrize("patch", [CASES / "dec_code_ungated.patch", FAULTS / "dec_valid_early.patch",
+                                   CASES / "dec_valid_late.patch"])
 def test_planted_valid_bugs_are_counted(tmp_path, capsys, patch):
     copy = tmp_path / "copy"
     (copy / "rtl").mkdir(parents=True)
     shutil.copy(decsim.RTL, copy / "rtl" / "dec.sv")
-    subprocess.run(["patch", "-p1", "-s", "-d", str(copy), "-i", str(CASES / patch)], check=True)
+    subprocess.run(["patch", "-p1", "-s", "-d", str(copy), "-i", str(patch)], check=True)
     status, out = run(tmp_path, SMALL, capsys, "--rtl", str(copy / "rtl" / "dec.sv"))
     assert status == 0
     values = figures(out)
