@@ -15,6 +15,8 @@ from crossboost import model, ngspice
 
 BENCHES = ("amp_dc", "noise", "comparators", "track")
 COMPARATORS = 6
+GAIN_ERROR_LIMIT = 0.01      # relative output error a working stage can show
+LEVEL_ERROR_LIMIT = 0.02     # V, DAC level offset a working stage can show
 
 
 class BlockError(ValueError):
@@ -178,23 +180,38 @@ def settling(path, vref, period=200e-9, first=10e-9):
 # Stage one
 # ------------------------------------------------------------------------------
 def injection_fit(points, amplifier):
-    """Relative output error and the offset of each code's DAC level, from what the held residues
-    show beyond the amplifier's charge balance, by least squares.
+    """Relative output error and the offset of each code's DAC level, by least squares, from what
+    the held residues show beyond the amplifier's settled charge balance.
 
+    The track bench reads its held conversions at the instant that the amplifier's settling is
+    computed for, so the settled curve is taken off first and the terms hold only what remains.
     Every code from -3 to 3 must be held at least once; the output term comes from the codes held
-    at more than one level.
+    at more than one level. Terms that no working stage could have are a BlockError.
     """
     codes = points["code"].astype(int)
     missing = sorted(set(range(-3, 4)) - set(codes))
     if missing:
         raise BlockError(f"no held conversion of code {', '.join(map(str, missing))}")
     ideal = model.STAGE_GAIN * points["vin"] - codes * points["vref"]
-    rest = points["vout"] - amplifier.static(ideal)
+    slope = np.polyfit(ideal, points["vout"], 1)[0]
+    if not slope > 0:
+        raise BlockError(f"the held output falls with 4 Vin - D Vref (slope {slope:.3f})")
+
+    rest = points["vout"] - amplifier.settled(amplifier.static(ideal))
     terms = np.column_stack([ideal] + [(codes == code).astype(float) for code in range(-3, 4)])
     if np.linalg.matrix_rank(terms) < 8:
         raise BlockError("the held conversions do not separate the output term from the code offsets")
     solution = np.linalg.lstsq(terms, rest, rcond=None)[0]
-    return solution[0], solution[1:]
+    gain_error, level_error = solution[0], solution[1:]
+
+    if abs(gain_error) > GAIN_ERROR_LIMIT:
+        raise BlockError(f"the held conversions give an output error of {100 * gain_error:.2f}%, "
+                         f"beyond {100 * GAIN_ERROR_LIMIT:.0f}%")
+    worst = int(np.argmax(np.abs(level_error)))
+    if abs(level_error[worst]) > LEVEL_ERROR_LIMIT:
+        raise BlockError(f"the held conversions give a DAC level offset of {1e3 * level_error[worst]:.1f} mV "
+                         f"at D = {worst - 3}, beyond {1e3 * LEVEL_ERROR_LIMIT:.0f} mV")
+    return gain_error, level_error
 
 
 @dataclass

@@ -27,6 +27,7 @@ BITS = 9
 CODES = 2 ** BITS
 BETA = 0.22              # feedback factor Cu / (4 Cu + Cp) of the flip-around MDAC
 SEED = 7
+PER_CODE = 1024          # ramp samples an LSB for DNL and INL
 
 
 class ModelError(ValueError):
@@ -111,14 +112,17 @@ class Stage:
         return bits.sum(axis=1) - 3
 
     def residue(self, v, code, vref=None):
-        """Residue at the read: the amplifier's charge balance on 4 v - D Vref, then the switches'
-        charge as a relative error of the output and an offset of each code's DAC level.
+        """Residue at the read: the amplifier's charge balance on 4 v - D Vref, settled to the read,
+        plus a relative error of the output and an offset of each code's DAC level.
+
+        The fitted terms come from held conversions read at the very instant that settled() is
+        computed for, so they already hold whatever settling leaves and are not settled again.
         """
         vref = self.vref if vref is None else np.asarray(vref, dtype=float)
         code = np.asarray(code)
         ideal = STAGE_GAIN * np.asarray(v, dtype=float) - code * vref
-        final = self.amplifier.static(ideal) + self.gain_error * ideal + self.level_error_v[code + 3]
-        return self.amplifier.settled(final)
+        settled = self.amplifier.settled(self.amplifier.static(ideal))
+        return settled + self.gain_error * ideal + self.level_error_v[code + 3]
 
 
 def delayed(signal, times, delay):
@@ -145,22 +149,27 @@ class Pipeline:
         """
         rng = np.random.default_rng(self.seed)
         first = self.stages[0]
-        sampled = delayed(signal, times, first.mdac_delay)
+        v = delayed(signal, times, first.mdac_delay)
         compared = delayed(signal, times, first.comparator_delay)
         bits_all, codes = [], []
-        v, v_compared = sampled, compared
-        for stage in self.stages:
+        for number, stage in enumerate(self.stages):
             if noise and stage.noise_v > 0:
                 v = v + rng.normal(0.0, stage.noise_v, size=v.shape)
-            bits = stage.decide(v_compared)
+
+            # A later stage's MDAC and comparators sample one held residue, so both decide and
+            # amplify on the noisy value. Stage one's comparators sample the pin through their own
+            # switches, apart from the MDAC's kT/C and the amplifier's noise.
+            if number > 0:
+                compared = v
+            bits = stage.decide(compared)
             bits_all.append(bits)
             if stage.flash:
                 codes.append(bits.sum(axis=1))
                 break
+
             code = stage.code(bits)
             codes.append(code + 3)
             v = stage.residue(v, code)
-            v_compared = v
         return digital(codes), bits_all
 
     def convert_samples(self, values, noise=True):
@@ -240,14 +249,20 @@ def code_density(codes):
     return dnl, inl
 
 
-def ramp(vref, per_code=64, overrange=1.02):
-    """A slow ramp over slightly more than full scale, per_code samples a code on average."""
-    count = CODES * per_code
-    return np.linspace(-overrange * vref, overrange * vref, count)
+def ramp(vref, per_code=PER_CODE, beyond=5):
+    """A slow ramp of per_code samples an LSB, beyond codes past each end of full scale.
+
+    The samples sit at the middle of each 1/per_code of an LSB, so no sample of the ideal
+    pipeline falls on a threshold and each of its inner codes gets exactly per_code samples.
+    """
+    step = 2 * vref / (CODES * per_code)
+    half = (CODES // 2 + beyond) * per_code
+    return (np.arange(-half, half) + 0.5) * step
 
 
-def figures(pipeline):
-    """sndr_db, the Nyquist SNDR, dnl_lsb and inl_lsb, with the curves behind them."""
+def figures(pipeline, per_code=PER_CODE):
+    """sndr_db, the Nyquist SNDR, dnl_lsb and inl_lsb with noise, and the noiseless
+    dnl_static_lsb and inl_static_lsb, with the curves behind them."""
     vref = pipeline.stages[0].vref
     result, curves = {}, {}
     for name, cycles in (("sndr_db", CYCLES_MAIN), ("sndr_nyquist_db", CYCLES_NYQUIST)):
@@ -255,11 +270,14 @@ def figures(pipeline):
         codes, _ = pipeline.convert(signal, times)
         result[name] = sndr_db(codes, cycles)
         curves[name] = (frequency, spectrum(codes))
-    codes, _ = pipeline.convert_samples(ramp(vref))
-    dnl, inl = code_density(codes)
-    result["dnl_lsb"] = float(np.max(np.abs(dnl)))
-    result["inl_lsb"] = float(np.max(np.abs(inl)))
-    curves["linearity"] = (dnl, inl)
+
+    values = ramp(vref, per_code)
+    for suffix, noise in (("", True), ("_static", False)):
+        codes, _ = pipeline.convert_samples(values, noise=noise)
+        dnl, inl = code_density(codes)
+        result[f"dnl{suffix}_lsb"] = float(np.max(np.abs(dnl)))
+        result[f"inl{suffix}_lsb"] = float(np.max(np.abs(inl)))
+        curves[f"linearity{suffix}"] = (dnl, inl)
     return result, curves
 
 

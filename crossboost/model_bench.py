@@ -4,15 +4,16 @@
 """Command benches of the pipeline model.
 
 `model` runs the block benches at the sign-off corner, builds the pipeline from them and prints
-sndr_db, sndr_nyquist_db, dnl_lsb and inl_lsb. `check` runs a 14-point staircase of the whole
-stage on transistors and the noiseless model on the same inputs and codes, and prints
-residue_diff_mv. `summary` reads both benches' logs from a sign-off run folder and gives each
+sndr_db, sndr_nyquist_db, dnl_lsb and inl_lsb, with the noiseless dnl_static_lsb and
+inl_static_lsb. `check` runs a 14-point staircase of the whole stage on transistors and the
+noiseless model on the same inputs and codes, and prints residue_diff_mv. `summary` reads both benches' logs from a sign-off run folder and gives each
 figure at every corner with the worst.
 """
 
 import argparse
 import os
 import sys
+import time
 from dataclasses import replace
 from pathlib import Path
 
@@ -158,6 +159,7 @@ def run_model():
     for line in describe(first):
         print(line)
 
+    started = time.process_time()
     pipeline = model.scaled(first)
     result, curves = model.figures(pipeline)
     for name, file in (("sndr_db", "spectrum_1mhz.txt"), ("sndr_nyquist_db", "spectrum_2mhz4.txt")):
@@ -170,7 +172,9 @@ def run_model():
     ideal_flash = replace(pipeline, stages=pipeline.stages[:3] + [model.Stage(first.vref, flash=True)])
     flash_result, _ = model.figures(ideal_flash)
     print(f"with an ideal stage-four flash: SNDR {flash_result['sndr_db']:.2f} dB")
-    for name in ("sndr_db", "sndr_nyquist_db", "dnl_lsb", "inl_lsb"):
+    print(f"figures of both pipelines in {time.process_time() - started:.1f} CPU-s, "
+          f"ramp of {model.PER_CODE} samples an LSB")
+    for name in ("sndr_db", "sndr_nyquist_db", "dnl_lsb", "inl_lsb", "dnl_static_lsb", "inl_static_lsb"):
         print(f"{name} = {result[name]:.4f}")
     return 0
 
@@ -193,7 +197,8 @@ def run_check():
 # Summary over corners
 # ------------------------------------------------------------------------------
 SUMMARY = (("sndr_db", "model", True), ("sndr_nyquist_db", "model", True), ("dnl_lsb", "model", False),
-           ("inl_lsb", "model", False), ("residue_diff_mv", "model_check", False))
+           ("inl_lsb", "model", False), ("dnl_static_lsb", "model", False), ("inl_static_lsb", "model", False),
+           ("residue_diff_mv", "model_check", False))
 
 
 def worst_corner(values, higher_is_better):

@@ -32,8 +32,29 @@ def test_eight_bit_quantiser_loses_six_db():
 def test_ideal_pipeline_is_a_nine_bit_quantiser():
     result, _ = model.figures(model.ideal(0.5))
     assert result["sndr_db"] == pytest.approx(6.02 * 9 + 1.76 - 1, abs=0.2)
-    assert result["dnl_lsb"] < 0.05
-    assert result["inl_lsb"] < 0.05
+    assert result["dnl_static_lsb"] == 0.0
+    assert result["inl_static_lsb"] == 0.0
+
+
+def test_ramp_puts_per_code_samples_in_every_ideal_code():
+    codes, _ = model.ideal(0.5).convert_samples(model.ramp(0.5), noise=False)
+    counts = np.bincount(codes, minlength=model.CODES)
+    assert np.all(counts[1:-1] == model.PER_CODE)
+
+
+def test_noise_alone_gives_a_small_dnl():
+    # 200 uV rms is 0.10 LSB. Over an evenly spaced ramp each code edge moves about
+    # sigma / sqrt(pi) / LSB * per_code samples in variance, so DNL spreads by
+    # sqrt(2 * 0.10 / sqrt(pi) / 1024) = 0.011 LSB rms and INL by 0.007 LSB rms; the largest
+    # of 510 codes stays under 0.06 LSB, where 64 samples a code gave 0.15.
+    pipeline = model.ideal(0.5)
+    pipeline.stages[0].noise_v = 200e-6
+    result, curves = model.figures(pipeline)
+    assert result["dnl_lsb"] < 0.06
+    assert result["inl_lsb"] < 0.06
+    assert np.std(curves["linearity"][0]) < 0.02
+    assert result["dnl_static_lsb"] == 0.0
+    assert result["inl_static_lsb"] == 0.0
 
 
 def test_ideal_pipeline_codes():
@@ -65,6 +86,28 @@ def test_swapped_sign_is_caught_by_sndr(kind):
     stages = [kind(0.5), model.Stage(0.5), model.Stage(0.5), model.Stage(0.5, flash=True)]
     result, _ = model.figures(model.Pipeline(stages))
     assert result["sndr_db"] < 30
+
+
+def flash_sndr(noise_v):
+    pipeline = model.ideal(0.5)
+    pipeline.stages[3].noise_v = noise_v
+    signal, times, _ = model.sine(0.5, model.CYCLES_MAIN)
+    codes, _ = pipeline.convert(signal, times)
+    return model.sndr_db(codes, model.CYCLES_MAIN)
+
+
+def test_noisy_flash_lowers_sndr():
+    # 100 mV rms at the flash is 1.6 mV at the input, three times the quantisation noise
+    assert flash_sndr(0.1) < flash_sndr(0.0) - 6
+
+
+def test_later_stages_decide_on_their_noisy_input():
+    pipeline = model.ideal(0.5)
+    pipeline.stages[1].noise_v = 0.2
+    values = np.full(2000, 0.01)
+    _, bits = pipeline.convert_samples(values)
+    assert len({int(row.sum()) for row in bits[1]}) > 3
+    assert len({int(row.sum()) for row in bits[0]}) == 1
 
 
 def test_amplifier_with_finite_gain():
@@ -131,12 +174,12 @@ def test_amplifier_curve_bad_table_fails(name):
         blocks.amplifier_curve(CASES / name)
 
 
-def write_held(path, sign=1, gain=4):
+def write_held(path, sign=1, gain=4, clip=math.inf):
     rows = [(-0.02, 0), (0.02, 0), (-0.5, -3), (-0.25, -2), (0.0, 0), (0.25, 2), (0.5, 3), (-0.15, -1), (0.15, 1)]
     with open(path, "w") as handle:
         handle.write("conversion vin vout vref code\n")
         for n, (vin, code) in enumerate(rows):
-            vout = gain * vin - sign * code * 0.499 + 1e-3
+            vout = min(max(gain * vin - sign * code * 0.499 + 1e-3, -clip), clip)
             handle.write(f"{n} {vin} {vout} 0.499 {code}\n")
     return path
 
@@ -146,10 +189,16 @@ def test_held_points_read(tmp_path):
     assert points["code"].tolist() == [0, 0, -3, -2, 0, 2, 3, -1, 1]
 
 
-@pytest.mark.parametrize("sign,gain", [(-1, 4), (1, -4)])
-def test_held_points_with_swapped_sign_fail(tmp_path, sign, gain):
+@pytest.mark.parametrize("sign,gain,bound", [(-1, 4, "DAC level offset"), (1, -4, "falls")])
+def test_swapped_sign_inside_the_supplies_fails_the_fit(tmp_path, sign, gain, bound):
+    points = blocks.held_points(write_held(tmp_path / "held.txt", sign, gain, clip=0.8))
+    with pytest.raises(blocks.BlockError, match=bound):
+        blocks.injection_fit(points, model.Amplifier())
+
+
+def test_held_points_beyond_the_supplies_fail(tmp_path):
     with pytest.raises(blocks.BlockError):
-        blocks.held_points(write_held(tmp_path / "held.txt", sign, gain))
+        blocks.held_points(write_held(tmp_path / "held.txt", -1, 4))
 
 
 def stage_from(points):
@@ -159,9 +208,37 @@ def stage_from(points):
 
 def test_held_points_of_a_short_dac_unit_ruin_sndr(tmp_path):
     points = blocks.held_points(write_held(tmp_path / "held.txt"))
-    points["vout"] = points["vout"] + 0.02 * (np.abs(points["code"]) == 2)
+    points["vout"] = points["vout"] + 0.015 * (np.abs(points["code"]) == 2)
     result, _ = model.figures(model.scaled(stage_from(points)))
     assert result["sndr_db"] < 50
+
+
+def test_fit_rejects_a_large_level_offset(tmp_path):
+    points = blocks.held_points(write_held(tmp_path / "held.txt"))
+    points["vout"] = points["vout"] + 0.025 * (points["code"] == 1)
+    with pytest.raises(blocks.BlockError, match="DAC level offset"):
+        blocks.injection_fit(points, model.Amplifier())
+
+
+def test_fit_rejects_a_large_gain_error(tmp_path):
+    points = blocks.held_points(write_held(tmp_path / "held.txt"))
+    ideal = 4 * points["vin"] - points["code"] * points["vref"]
+    points["vout"] = ideal * 1.012
+    with pytest.raises(blocks.BlockError, match="output error"):
+        blocks.injection_fit(points, model.Amplifier())
+
+
+def test_settling_only_stage_is_fitted_without_terms(tmp_path):
+    points = blocks.held_points(write_held(tmp_path / "held.txt"))
+    codes = points["code"].astype(int)
+    amplifier = model.Amplifier(tau_s=8e-9, settle_s=70e-9)
+    settling = model.Stage(0.499, amplifier=amplifier)
+    points["vout"] = settling.residue(points["vin"], codes, points["vref"])
+    gain_error, level_error = blocks.injection_fit(points, amplifier)
+    assert gain_error == pytest.approx(0.0, abs=1e-12)
+    assert level_error == pytest.approx([0.0] * 7, abs=1e-12)
+    fitted = model.Stage(0.499, amplifier=amplifier, gain_error=gain_error, level_error_v=level_error)
+    assert fitted.residue(points["vin"], codes, points["vref"]) == pytest.approx(points["vout"], abs=1e-12)
 
 
 def test_held_points_with_a_broken_code_fail(tmp_path):
@@ -306,8 +383,11 @@ def test_worst_corner_both_orders(order):
 
 
 def test_summary_of_a_run(tmp_path):
-    for bench, corner, text in [("model", "tt", "sndr_db = 54.4\nsndr_nyquist_db = 54.3\ndnl_lsb = 0.2\ninl_lsb = 0.3\n"),
-                                ("model", "ff_hot", "sndr_db = 54.1\nsndr_nyquist_db = 54.2\ndnl_lsb = 0.1\ninl_lsb = 0.4\n"),
+    static = "dnl_static_lsb = 0.05\ninl_static_lsb = 0.06\n"
+    for bench, corner, text in [("model", "tt", "sndr_db = 54.4\nsndr_nyquist_db = 54.3\ndnl_lsb = 0.2\ninl_lsb = 0.3\n"
+                                 + static),
+                                ("model", "ff_hot", "sndr_db = 54.1\nsndr_nyquist_db = 54.2\ndnl_lsb = 0.1\ninl_lsb = 0.4\n"
+                                 + static),
                                 ("model_check", "tt", "residue_diff_mv = 0.10\n"),
                                 ("model_check", "ff_hot", "residue_diff_mv = 0.04\n")]:
         folder = tmp_path / "spec" / bench / corner
@@ -316,7 +396,8 @@ def test_summary_of_a_run(tmp_path):
     lines = model_bench.summary(tmp_path)
     assert lines[0].startswith("sndr_db: worst 54.1 at ff_hot")
     assert lines[3].startswith("inl_lsb: worst 0.4 at ff_hot")
-    assert lines[4].startswith("residue_diff_mv: worst 0.1 at tt")
+    assert lines[4].startswith("dnl_static_lsb: worst 0.05")
+    assert lines[6].startswith("residue_diff_mv: worst 0.1 at tt")
 
 
 def test_summary_with_a_missing_figure_fails(tmp_path):
