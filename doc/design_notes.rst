@@ -277,6 +277,11 @@ The following failures were met while the model bench and model_check were broug
        codes +-2 moved by 20 mV, which the smooth injection term spread over every code.
      - The track bench holds two more conversions, at D = -1 and +1, so every code's DAC level is measured, and the
        model takes an offset for each code. With the fault the model's SNDR falls to 40.3 dB at tt.
+   * - Once the fit rejected implausible terms, the DAC unit fault no longer printed an SNDR. The held conversions
+       give an output error of -1.98% and a level offset of 30.5 mV at D = +1, both beyond the fit's bounds of 1% and
+       20 mV, so the model bench exits at the fit.
+     - No change to the bounds. The sndr row is then not measured and fails, which catches the fault. The same block
+       runs without the bounds give 40.3 dB at tt.
 
 1.7 Error correction
 --------------------

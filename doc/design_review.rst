@@ -164,3 +164,37 @@ that shows the fix. A run listed as open has not been made yet, and the item sta
      - blocks CI
      - See D1; model_check's 14-point staircase comes with the model.
      - README, section 5
+   * - E8
+     - DNL and INL came from a ramp of 64 samples a code, so a pipeline whose only error is stage one's 200 uV of noise
+       read 0.15 LSB of DNL and 0.12 LSB of INL.
+     - misreads dnl and inl
+     - Ramp of 1024 samples an LSB, each sample in the middle of its 1/1024 of an LSB, with a noiseless ramp beside it
+       (dnl_static_lsb, inl_static_lsb). Noise alone then spreads the DNL by about 0.011 LSB rms and the INL by
+       0.007 LSB rms. The figures of both pipelines take 2.5 CPU-s.
+     - test_noise_alone_gives_a_small_dnl (below 0.06 LSB, static figures exactly 0). Model bench at tt on commit
+       be8550b: DNL 0.156 and INL 0.193 LSB with noise (0.196 and 0.252 before), 0.139 and 0.174 LSB static. With
+       stage one's 0.20% output error (E15) set to zero on the same block runs, the static DNL is 0.014 LSB.
+   * - E9
+     - The held conversions that fit the output and level terms are read at the instant the model's settling is
+       computed for, and the residue settled those terms again, so a stage with only tau = 8 ns and 70 ns to settle
+       carried twice its settling error.
+     - costs model_agreement
+     - The terms are fitted to what remains after the settled static curve, and the residue is the settled static
+       curve plus the terms, which are not settled again.
+     - test_settling_only_stage_is_fitted_without_terms: zero terms and its own residues within 1e-12 V. At tt
+       (tau 2.54 ns, 82 ns to settle) the figures do not move.
+   * - E10
+     - A DAC of swapped sign was caught only by a 2.5 V plausibility bound that real data cannot reach.
+     - misreads the model's inputs
+     - The fit fails on a DAC level offset beyond 20 mV, an output error beyond 1% or a held output that does not rise
+       with 4 Vin - D Vref.
+     - test_swapped_sign_inside_the_supplies_fails_the_fit on a table clipped at +-0.8 V. With dac_unit_short planted,
+       the model bench at tt on commit be8550b stops at an output error of -1.98% (and a 30.5 mV level offset at
+       D = +1), so the sndr row is not measured and fails. The same block runs without the bounds give 40.3 dB.
+   * - E11
+     - The flash decided on its input before its noise was added, so 100 mV rms of flash noise left SNDR unchanged.
+     - costs sndr
+     - Stages two to four decide on the same noisy held residue that their MDAC samples. Stage one's comparators still
+       decide on the pin through their own switches, apart from the MDAC's kT/C and the amplifier's noise.
+     - test_noisy_flash_lowers_sndr and test_later_stages_decide_on_their_noisy_input. Model bench at tt on commit
+       be8550b: SNDR 54.43 dB (54.44 before) at 1 MHz and 54.38 dB at 2.4 MHz.
