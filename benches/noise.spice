@@ -1,69 +1,9 @@
-* noise: input-referred noise of the stage in the hold configuration plus sampling kT/C
+* noise: input-referred noise of the stage in its hold state plus sampling kT/C
 * ==============================================================================
-* noise.spice  Input-referred noise of the residue amplifier
+* noise.spice  Input-referred noise of the stage in its hold state
 * ==============================================================================
 .include loads/board.spice
 .include loads/next_stage.spice
-
-* ------------------------------------------------------------------------------
-* Hold network of one stage
-* ------------------------------------------------------------------------------
-* Per side a flip unit and three DAC units of 250 fF, with gates of the MDAC's
-* sizes. In p1 every bottom plate samples the input and the summing node sits
-* on VCMI. From DEN the flip unit closes onto the output, unit 0 onto the
-* reference and units 1 and 2 onto VCM (code D = 1), and the output reset opens.
-.subckt noise_hold VDD VSS OUTP OUTN SUMP SUMN VCM VCMI REFP REFN VIP VIN
-+ P1 P1B P1E P1EB DEN DENB RST RSTB
-XCFP  SUMP FP   sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XCAP  SUMP AP   sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XCBP  SUMP BP   sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XCCP  SUMP CP   sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XCFN  SUMN FN   sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XCAN  SUMN AN   sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XCBN  SUMN BN   sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-XCCN  SUMN CN   sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
-
-* sampling
-XSFP  VIP  FP   P1   P1B  VDD VSS noise_gate wn=80 wp=160
-XSAP  VIP  AP   P1   P1B  VDD VSS noise_gate wn=80 wp=160
-XSBP  VIP  BP   P1   P1B  VDD VSS noise_gate wn=80 wp=160
-XSCP  VIP  CP   P1   P1B  VDD VSS noise_gate wn=80 wp=160
-XSFN  VIN  FN   P1   P1B  VDD VSS noise_gate wn=80 wp=160
-XSAN  VIN  AN   P1   P1B  VDD VSS noise_gate wn=80 wp=160
-XSBN  VIN  BN   P1   P1B  VDD VSS noise_gate wn=80 wp=160
-XSCN  VIN  CN   P1   P1B  VDD VSS noise_gate wn=80 wp=160
-XTP   SUMP VCMI P1E  P1EB VDD VSS noise_gate wn=10 wp=80
-XTN   SUMN VCMI P1E  P1EB VDD VSS noise_gate wn=10 wp=80
-
-* hold
-XFP   FP   OUTP DEN  DENB VDD VSS noise_gate wn=60 wp=120
-XFN   FN   OUTN DEN  DENB VDD VSS noise_gate wn=60 wp=120
-XAP   AP   REFP DEN  DENB VDD VSS noise_gate wn=16 wp=40
-XAN   AN   REFN DEN  DENB VDD VSS noise_gate wn=16 wp=40
-XBP   BP   VCM  DEN  DENB VDD VSS noise_gate wn=16 wp=8
-XBN   BN   VCM  DEN  DENB VDD VSS noise_gate wn=16 wp=8
-XCP   CP   VCM  DEN  DENB VDD VSS noise_gate wn=16 wp=8
-XCN   CN   VCM  DEN  DENB VDD VSS noise_gate wn=16 wp=8
-XRP   OUTP VCM  RST  RSTB VDD VSS noise_gate wn=20 wp=10
-XRN   OUTN VCM  RST  RSTB VDD VSS noise_gate wn=20 wp=10
-
-* bottom plates (2% of a unit and routing) and top-plate routing
-CFP   FP   VSS 8f
-CAP   AP   VSS 8f
-CBP   BP   VSS 8f
-CCP   CP   VSS 8f
-CFN   FN   VSS 8f
-CAN   AN   VSS 8f
-CBN   BN   VSS 8f
-CCN   CN   VSS 8f
-CSP   SUMP VSS 6f
-CSN   SUMN VSS 6f
-.ends noise_hold
-
-.subckt noise_gate A B ON ONB VDD VSS wn=10 wp=20
-XN    A    ON   B    VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XP    A    ONB  B    VDD sky130_fd_pr__pfet_01v8     w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-.ends noise_gate
 
 * ------------------------------------------------------------------------------
 * Supplies, references, input and bias
@@ -76,7 +16,7 @@ VRPS  VRPS  0 1.05
 XVRP  VRPS  REFP board_signal
 VRNS  VRNS  0 0.55
 XVRN  VRNS  REFN board_signal
-VIPS  VIPS  0 0.8 AC 1
+VIPS  VIPS  0 0.8
 XVIP  VIPS  VIP  board_signal
 VINS  VINS  0 0.8
 XVIN  VINS  VIN  board_signal
@@ -85,29 +25,38 @@ XIB   IBIAS board_bias
 VHI   HI    0 {vdd}
 
 * ------------------------------------------------------------------------------
-* Stage in the hold state
+* Stage in the hold state, D = 0
 * ------------------------------------------------------------------------------
+* P1, P1E and the input boosters off, DEN on, every DAC unit on VCM, the next
+* stage tracking. SUMP drives the core's INN, as in the stage.
 XBIAS VDD 0 IBIAS IBN IBP K0 K1 K2 K3 K4 K5 VCMI VBCM VBI bias
-XCORE VDD 0 INP INN OUTP OUTN CMX CMX VBCM 0 HI HI 0 VCM IBN IBP core
-XHOLD VDD 0 OUTP OUTN INN INP VCM VCMI REFP REFN VIP VIN 0 HI 0 HI HI 0 0 HI noise_hold
+XCORE VDD 0 SUMN SUMP OUTP OUTN CM CM VBCM 0 HI HI 0 VCM IBN IBP core
+XMDAC VDD 0 VIP VIN REFP REFN VCM VCMI SUMP SUMN OUTP OUTN 0 HI 0 HI HI 0
++ 0 0 0 HI HI HI HI HI HI 0 0 0 0 0 0 HI HI HI mdac
 XLOAD VDD 0 OUTP OUTN VCM HI 0 next_stage
 
 * Operating point. The summing nodes and the CMFB's control node have no DC
-* path. Noiseless 10 Mohm resistors hold them from loops filtered to below
-* 1 Hz: the summing nodes at VCMI, the control node where the switched
-* capacitors settle (the sense capacitors holding VCM - VBCM).
+* path. Inductors hold them from loops filtered to below 1 Hz: the summing
+* nodes at VCMI with the outputs at zero, the control node where the switched
+* capacitors settle (the sense capacitors holding VCM - VBCM). Inductors make
+* no noise and, unlike resistors, leave the nodes floating over the whole band.
+* They would upset a transient's first step, but this deck runs none.
 EDP   DP    0 vol='V(VCMI) + 0.5*(V(OUTP) - V(OUTN))'
 EDN   DN    0 vol='V(VCMI) - 0.5*(V(OUTP) - V(OUTN))'
-ECM   CM    0 vol='V(VBCM) + 0.5*(V(OUTP) + V(OUTN)) - V(VCM)'
+ECM   CMS   0 vol='V(VBCM) + 0.5*(V(OUTP) + V(OUTN)) - V(VCM)'
 RDPF  DP    DPF   1e6 noisy=0
 RDNF  DN    DNF   1e6 noisy=0
-RCMF  CM    CMF   1e6 noisy=0
+RCMF  CMS   CMF   1e6 noisy=0
 CDPF  DPF   0     1u
 CDNF  DNF   0     1u
 CCMF  CMF   0     1u
-RDP   DPF   INN   1e7 noisy=0
-RDN   DNF   INP   1e7 noisy=0
-RCM   CMF   CMX   1e7 noisy=0
+LDP   DPF   SUMP  1e9
+LDN   DNF   SUMN  1e9
+LCM   CMF   CM    1e9
+
+* charge into the summing nodes for the gain
+IQP   0     SUMP  DC 0 AC 0.5
+IQN   0     SUMN  DC 0 AC -0.5
 
 * simulation temperature for kT/C
 BTK   TK    0 V = temper + 273.15
@@ -118,18 +67,73 @@ BTK   TK    0 V = temper + 273.15
 set num_threads=1
 * KLU gives wrong .noise results
 option sparse itl1=1000
-op
-let tk = v(tk)
-set tkelvin = $&tk
-noise v(outp,outn) vips dec 20 1k 10g
-setplot noise2
 
-* output noise over the band, over the stage gain of 4, then the sampled
-* kT/C of 2kT/(4 Cu) with Cu = 250 fF, root sum square
-let amp_in = onoise_total/4
-let ktc = sqrt(2*1.380649e-23*$tkelvin/(4*250e-15))
-let input_noise_uv = 1e6*sqrt(amp_in^2 + ktc^2)
-echo "amplifier $&amp_in V, kT/C $&ktc V, from 1 kHz to 10 GHz"
-print input_noise_uv
+* ------------------------------------------------------------------------------
+* Hold state
+* ------------------------------------------------------------------------------
+op
+set hold = $curplot
+let vod    = v(outp) - v(outn)
+let vocm   = 0.5*(v(outp) + v(outn))
+let sum_p  = v(sump) - v(vcmi)
+let sum_n  = v(sumn) - v(vcmi)
+let flip_p = v(xmdac.bp3) - v(outp)
+let flip_n = v(xmdac.bn3) - v(outn)
+let dac_p  = max(max(abs(v(xmdac.bp0) - v(vcm)), abs(v(xmdac.bp1) - v(vcm))), abs(v(xmdac.bp2) - v(vcm)))
+let dac_n  = max(max(abs(v(xmdac.bn0) - v(vcm)), abs(v(xmdac.bn1) - v(vcm))), abs(v(xmdac.bn2) - v(vcm)))
+let dac    = max(dac_p, dac_n)
+let boost  = max(v(xmdac.gatep), v(xmdac.gaten))
+echo "hold state: outputs $&vod V apart at $&vocm V, summing nodes $&sum_p and $&sum_n V from VCMI"
+echo "hold state: flip plates $&flip_p and $&flip_n V from the outputs, DAC plates within $&dac V of VCM, input gates at $&boost V"
+
+* The outputs must sit on zero and near VCM, the summing nodes on VCMI, the
+* flip units on the outputs and every DAC unit on VCM, with the input gates off.
+set hold_ok = 1
+if abs(vod) gt 1e-3 or abs(vocm - 0.8) gt 0.05
+  set hold_ok = 0
+end
+if abs(sum_p) gt 10e-3 or abs(sum_n) gt 10e-3
+  set hold_ok = 0
+end
+if abs(flip_p) gt 1e-3 or abs(flip_n) gt 1e-3 or dac gt 1e-3 or boost gt 0.1
+  set hold_ok = 0
+end
+if $hold_ok = 0
+  echo "noise: the operating point is not the hold state, no figure"
+  quit 1
+end
+
+* sampled capacitance of each side, as simulated at this corner
+let cs_p = @c.xmdac.xcp0.c1[capacitance] + @c.xmdac.xcp1.c1[capacitance] + @c.xmdac.xcp2.c1[capacitance] + @c.xmdac.xcp3.c1[capacitance]
+let cs_n = @c.xmdac.xcn0.c1[capacitance] + @c.xmdac.xcn1.c1[capacitance] + @c.xmdac.xcn2.c1[capacitance] + @c.xmdac.xcn3.c1[capacitance]
+let tk   = v(tk)
+
+* ------------------------------------------------------------------------------
+* Gain from the held input to the output
+* ------------------------------------------------------------------------------
+* The held input is charge on the summing nodes, so the gain is the output
+* per unit of charge injected there, times the sampled capacitance.
+ac lin 1 10k 10k
+let hold_gain = 2*pi*real(frequency)*real(mag(v(outp,outn)))*0.5*({$hold}.cs_p + {$hold}.cs_n)
+set gain_plot = $curplot
+
+* ------------------------------------------------------------------------------
+* Output noise and its parts
+* ------------------------------------------------------------------------------
+* One point a summary makes .noise keep every device's part, which the log
+* lists for the split into amplifier, switches and pins.
+noise v(outp,outn) iqp dec 20 1k 10g 1
+setplot noise2
+print all
+
+let hold_gain       = {$gain_plot}.hold_gain
+let sampled_cap_ff  = 1e15*0.5*({$hold}.cs_p + {$hold}.cs_n)
+let output_noise_uv = 1e6*onoise_total
+* Each side samples a charge noise of kT Cs on its four units (Cs), which is
+* kT/Cs at the input.
+let ktc_uv          = 1e6*sqrt(1.380649e-23*{$hold}.tk*(1/{$hold}.cs_p + 1/{$hold}.cs_n))
+let input_noise_uv  = sqrt((output_noise_uv/hold_gain)^2 + ktc_uv^2)
+echo "output noise from 1 kHz to 10 GHz, referred to the input through the hold gain"
+print hold_gain sampled_cap_ff output_noise_uv ktc_uv input_noise_uv
 .endc
 .end

@@ -164,3 +164,24 @@ that shows the fix. A run listed as open has not been made yet, and the item sta
      - blocks CI
      - See D1; model_check's 14-point staircase comes with the model.
      - README, section 5
+   * - E3
+     - The startup figure counted conversions until the residue stayed within 3 mV of the mean of the run's own last
+       three, with their own code, so a stage that powers up latched, its output on a rail and its code wrong, read
+       about one conversion.
+     - hides a startup failure
+     - The settled residue must have code D = 2 and lie within 20 mV of 4 Vin - D Vref at the pins, or the post script
+       exits with no figure and the row fails. The count runs until every later conversion has D = 2 and lies within
+       3 mV of the settled value.
+     - tests/test_startup.py (a latched table, a wrong code and a residue 30 mV off fail). startup at tt on the working
+       tree of commit fd86545: 2 conversions, settled 0.116 mV below 4 Vin - D Vref (extracted core).
+   * - E4
+     - The noise bench built its own hold network with stale switch sizes, transmission gates where the MDAC samples
+       through bootstrapped NMOS gates, kT/C of 250 fF at every capacitor corner and the amplifier's output noise over
+       a fixed gain of 4. Halving the MDAC's units or a collapsed gain left the figure unchanged.
+     - hides an input_noise failure
+     - The bench instantiates the mdac cell in its hold state with D = 0, the core, bias and next-stage load. The output
+       noise is referred to the input through the gain from charge on the summing nodes to the output at 10 kHz, times
+       the sampled capacitance, which is read from the simulated unit capacitors at the corner. The bench prints no
+       figure unless the outputs, summing nodes, flip and DAC plates and input gates sit in the hold state.
+     - noise at 125 C on the extracted core (working tree of commit fd86545): 191.7, 181.8 and 204.3 uV at tt, ss_cold
+       and ff_hot (204.9, 198.0 and 216.0 uV in CI's run of commit c45fbd4), kT/C 104.9, 98.5 and 112.1 uV from 1000, 1134 and 875 fF a side
