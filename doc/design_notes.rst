@@ -113,6 +113,13 @@ The following failures were met in the benches and in ngspice.
        0.033 mV and every code the same, for 590 against 1335 and 550 against 1193 CPU-seconds.
    * - reltol 2e-3 in the stage deck (commit 28ee1f6) saved 18% at ss_cold but gave 16 wrong codes at ff_hot.
      - reltol stays at 1e-3.
+   * - amp_loop took 142 to 146 CPU-seconds a run, almost all in the clocked copy's two-period step at each of the
+       three output levels, and CI makes nine runs.
+     - The static copy in the hold state takes each level from its differential loop on VTARGET, and the CMFB's control
+       node from a loop that holds the sense capacitors at VCM - VBCM, so the clocked copy and its step are gone. At tt
+       and ss_cold over -40, 27 and 125 C every margin lies within 0.52 degrees of the step deck's, for 10 to 12
+       CPU-seconds a run. The margins count only where the output lies within 20 mV and 10% of 4 Vin, its common mode
+       within 50 mV of VCM and the summing nodes within 10 mV of VCMI.
 
 1.3 Comparator and ladder
 -------------------------
