@@ -22,9 +22,9 @@ REFERENCE = 3  # last conversions whose mean is the settled residue
 # The bench holds Vin at 0.25 V, the middle of code D = 2.
 CODE = 2
 
-# The stage's own offset moves the settled residue off 4 Vin - D Vref by 0.1 mV
-# in the nominal stage runs and by a few mV with mismatch. 20 mV leaves room for
-# that, while a latched stage or a wrong code lies hundreds of mV off.
+# The stage's own offset moves the settled residue off 4 Vin - D Vref (the stage
+# bench's offset_mv is -0.09 mV at tt). 20 mV leaves room for a few mV of offset
+# under mismatch, while a latched stage or a wrong code lies hundreds of mV off.
 BOUND = 0.020  # V
 
 

@@ -172,8 +172,9 @@ that shows the fix. A run listed as open has not been made yet, and the item sta
      - The settled residue must have code D = 2 and lie within 20 mV of 4 Vin - D Vref at the pins, or the post script
        exits with no figure and the row fails. The count runs until every later conversion has D = 2 and lies within
        3 mV of the settled value.
-     - tests/test_startup.py (a latched table, a wrong code and a residue 30 mV off fail). startup at tt on the working
-       tree of commit fd86545: 2 conversions, settled 0.116 mV below 4 Vin - D Vref (extracted core).
+     - tests/test_startup.py (a latched table, a wrong code and a residue 30 mV off fail). startup on the extracted core
+       (working tree of commit fd86545): 2, 1 and 2 conversions at tt, ss_cold and ff_hot, settled 0.116, 0.068 and
+       0.009 mV below 4 Vin - D Vref.
    * - E4
      - The noise bench built its own hold network with stale switch sizes, transmission gates where the MDAC samples
        through bootstrapped NMOS gates, kT/C of 250 fF at every capacitor corner and the amplifier's output noise over
@@ -184,4 +185,6 @@ that shows the fix. A run listed as open has not been made yet, and the item sta
        the sampled capacitance, which is read from the simulated unit capacitors at the corner. The bench prints no
        figure unless the outputs, summing nodes, flip and DAC plates and input gates sit in the hold state.
      - noise at 125 C on the extracted core (working tree of commit fd86545): 191.7, 181.8 and 204.3 uV at tt, ss_cold
-       and ff_hot (204.9, 198.0 and 216.0 uV in CI's run of commit c45fbd4), kT/C 104.9, 98.5 and 112.1 uV from 1000, 1134 and 875 fF a side
+       and ff_hot (204.9, 198.0 and 216.0 uV in CI's run of commit c45fbd4), kT/C 104.9, 98.5 and 112.1 uV from 1000,
+       1134 and 875 fF a side. With the units drawn 7.8 um a side (506 fF a side) the same run at tt gives 220.6 uV,
+       and with P1 left high it exits with no figure.
