@@ -78,8 +78,8 @@ def staircase_deck(stage_deck, points):
         elif words[:3] == ["let", "conversions", "="]:
             out.append(f"let conversions = {conversions}")
             replaced["conversions"] += 1
-        elif words[:1] == ["tran"]:
-            out.append(f"tran 1n {stop}n")
+        elif words[:1] == ["tran"] and len(words) >= 3:
+            out.append(" ".join(words[:2] + [f"{stop}n"] + words[3:]))
             replaced["tran"] += 1
         elif words[:3] == ["if", "length(time)", "<"]:
             out.append(f"if length(time) < {stop + 1}")

@@ -362,7 +362,7 @@ def test_staircase_deck_from_the_stage_bench():
     deck = model_bench.staircase_deck((Path(__file__).parent.parent / "benches" / "stage.spice").read_text(),
                                       model_bench.segment_ends())
     assert "let conversions = 17" in deck
-    assert "tran 1n 3410n" in deck
+    assert "tran 1n 3410n 0 5n" in deck
     assert "3161n 1.045000" in deck and "3161n 0.555000" in deck
 
 
