@@ -8,10 +8,9 @@ stage: whole stage on a 32-point input staircase
 .csparam vdd_control = {vdd}
 
 * Looser than the configuration's 1e-4, which would double the run time (the
-* comparison on the whole staircase is in the design notes). chgtol=1e-15
-* keeps the latches' regeneration in short steps: at the default 1e-14 a step
-* after the strobe's quiet ramp can span a whole decision and return a wrong bit.
-.options reltol=1e-3 chgtol=1e-15 klu
+* comparison on the whole staircase is in the design notes). The latches'
+* regeneration is kept in short steps by the guard below, not by a global chgtol.
+.options reltol=1e-3 klu
 
 * ------------------------------------------------------------------------------
 * Supplies, references and bias
@@ -84,6 +83,11 @@ XNCK  CLK   DVDD 0 NP2 NP2B next_stage_clock
 XNEXT VDD 0 VOUTP VOUTN VCM NP2 NP2B next_stage
 
 * ------------------------------------------------------------------------------
+* Time-step guard of the strobe and the six latches
+* ------------------------------------------------------------------------------
+.include $ROOT/benches/loads/step_guard.spice
+
+* ------------------------------------------------------------------------------
 * Samples and power
 * ------------------------------------------------------------------------------
 .control
@@ -94,7 +98,9 @@ save v(VINP) v(VINN) v(VOUTP) v(VOUTN) v(VREFP) v(VREFN) v(IBIAS)
 
 let conversions = 35
 let settling    = 3
-tran 1n 7010n
+* one print point a nanosecond for the samples; steps of up to 5 ns in quiet
+* stretches
+tran 1n 7010n 0 5n
 
 * one sample a nanosecond, so sample n is at n ns
 let vin_pins  = v(VINP) - v(VINN)
