@@ -120,6 +120,30 @@ The following failures were met in the benches and in ngspice.
        and ss_cold over -40, 27 and 125 C every margin lies within 0.52 degrees of the step deck's, for 10 to 12
        CPU-seconds a run. The margins count only where the output lies within 20 mV and 10% of 4 Vin, its common mode
        within 50 mV of VCM and the summing nodes within 10 mV of VCMI.
+   * - The clock generator's kit cells put 208 transistors into every run that holds it, a quarter of the stage,
+       because the simulator evaluates every finger of a multi-finger cell as a device of its own, and expanding
+       them took about 4 CPU-seconds a run before the transient.
+     - Each gate is one device a side at the kit cell's summed width, with its junctions (84 transistors). On the
+       whole staircase with the old deck settings the residue error moved from 0.7889 to 0.7915 mV at ss_cold and
+       from 1.2187 to 1.2129 mV at ff_hot (single runs outside CI, clock generator of commit 4633ecf), for 756
+       against 810 and 689 against 780 CPU-seconds.
+   * - With the default chgtol and a guard that copied only the strobe and the latch splits onto 10 pF, the
+       comparators bench at tt put thresholds of mismatch sample 1 up to 17 mV from those found with chgtol=1e-15,
+       and without any guard up to 45 mV. A 0.41 ns step after the strobe's quiet RC ramp took the strobe from 0 to
+       0.93 V and the latch half-way, and the truncation estimate, which compares the new point with the flat ones
+       before it, accepted it.
+     - The guard copies TDJ, the first node of the strobe's buffer, which starts to turn as the ramp reaches its
+       threshold, so the steps shrink ahead of the edge, and each latch split (benches/loads/step_guard.spice). The
+       comparators bench then finds the brackets of chgtol=1e-15 (one comparator 1 mV apart). On the stage's whole
+       staircase against the chgtol=1e-15 deck every output lies within 0.003 mV at ss_cold and 0.027 mV at ff_hot,
+       with every bit the same, for 523 against 756 and 480 against 689 CPU-seconds (single runs outside CI, commit
+       b8f224f). The comparators bench keeps chgtol=1e-15, because its guarded run took no less time.
+   * - trtol 14 with that guard took the strobe's edge in 0.2 ns steps again from the third conversion of a
+       6-conversion cut at tt, and the latch in one step.
+     - trtol stays at its default of 7.
+   * - A sign-off deck rerun by hand found other comparator thresholds than signoff's own run of the same deck,
+       because signoff's runs read a .spiceinit that sets ngbehavior=hsa.
+     - Reruns of a deck read the run folder's spice/.spiceinit.
 
 1.3 Comparator and ladder
 -------------------------

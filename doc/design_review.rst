@@ -9,9 +9,10 @@ Stage-one MDAC: design review
 1 Findings
 ==========
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding below is a failing case worked
-through the plan by hand. The table gives the case, its severity, the fix that the design carries, and the run or test
-that shows the fix. A run listed as open has not been made yet, and the item stands in the pending list of the sign-off.
+The plan was reviewed before design work by reviewers who had no part in it (R), the first cut was read again at its
+first landing (D), and the built stage after every row had been signed off (E). Each finding below is a failing case.
+The table gives the case, its severity, the fix that the design carries, and the run or test that shows the fix. A run
+listed as open has not been made yet, and the item stands in the pending list of the sign-off.
 
 .. list-table::
    :header-rows: 1
@@ -164,6 +165,21 @@ that shows the fix. A run listed as open has not been made yet, and the item sta
      - blocks CI
      - See D1; model_check's 14-point staircase comes with the model.
      - README, section 5
+   * - E1
+     - .ci/install installed pytest, gdstk and numpy but not matplotlib, which only make setup added, so on a fresh
+       machine three plot tests failed and no sign-off run started.
+     - blocks CI
+     - .ci/install installs every package the project imports, and make setup calls it and nothing else.
+     - The pinned CI run (README, section 5) on a fresh clone after matplotlib and gdstk were uninstalled.
+   * - E2
+     - The whole CI took 271 and 342 CPU-minutes on two clean-clone runs of the same figures, which two cores would
+       finish in 136 to 171 minutes against CI's 120.
+     - blocks CI
+     - The clock generator from single-device gates (84 transistors instead of 208), a time-step guard on the strobe's
+       buffer and the latch splits in place of a global chgtol in the stage and startup decks, a largest step of 5 ns,
+       amp_loop from DC operating points, and the DAC-unit fault aimed at one stage run at tt.
+     - README, section 5: the cost table and the pinned CI run. The whole staircase against the chgtol=1e-15 deck is
+       in the design notes (section 1.2).
    * - E3
      - The startup figure counted conversions until the residue stayed within 3 mV of the mean of the run's own last
        three, with their own code, so a stage that powers up latched, its output on a rail and its code wrong, read
@@ -188,6 +204,24 @@ that shows the fix. A run listed as open has not been made yet, and the item sta
        and ff_hot (204.9, 198.0 and 216.0 uV in CI's run of commit c45fbd4), kT/C 104.9, 98.5 and 112.1 uV from 1000,
        1134 and 875 fF a side. With the units drawn 7.8 um a side (506 fF a side) the same run at tt gives 220.6 uV,
        and with P1 left high it exits with no figure.
+   * - E5
+     - The locked model_agreement row said "over the 32-point ramp" while model_check runs the 14-point staircase.
+     - misnames a row
+     - The locked text names the 14-point staircase; the limit of 1 mV is unchanged.
+     - signoff/stage1.limits.toml, copied unchanged from the lock.
+   * - E6
+     - The pending list held a 'tool:' row against the netlist label of the stage's rows, which is right, because six
+       of the seven cells are schematics.
+     - false open item
+     - The row left the pending list. The README's Source column names the extracted core.
+     - signoff/pending
+   * - E7
+     - The row stage_decisions had no samples, so it read 0 mV from the three nominal runs while a mismatch run at
+       ss_cold put a decision 14.9 mV past its threshold.
+     - hides a wrong decision
+     - A second row, stage_decisions_mismatch, judges the four mismatch samples that the residue_error row already
+       runs at each corner.
+     - The stage rows of the pinned CI run (README, section 2).
    * - E8
      - DNL and INL came from a ramp of 64 samples a code, so a pipeline whose only error is stage one's 200 uV of noise
        read 0.15 LSB of DNL and 0.12 LSB of INL.
@@ -214,7 +248,8 @@ that shows the fix. A run listed as open has not been made yet, and the item sta
        with 4 Vin - D Vref.
      - test_swapped_sign_inside_the_supplies_fails_the_fit on a table clipped at +-0.8 V. With dac_unit_short planted,
        the model bench at tt on commit be8550b stops at an output error of -1.98% (and a 30.5 mV level offset at
-       D = +1), so the sndr row is not measured and fails. The same block runs without the bounds give 40.3 dB.
+       D = +1), so the sndr row is not measured and fails. The same block runs without the bounds give 40.3 dB. CI aims
+       that fault at function_tt.
    * - E11
      - The flash decided on its input before its noise was added, so 100 mV rms of flash noise left SNDR unchanged.
      - costs sndr
