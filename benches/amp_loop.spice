@@ -1,6 +1,6 @@
 * amp_loop: differential and common-mode loop gain of the residue amplifier in the hold configuration
 * ==============================================================================
-* amp_loop.spice  Loop gains at three output levels
+* amp_loop.spice  Loop gains and closed-loop step at three output levels
 * ==============================================================================
 .include loads/board.spice
 .include loads/next_stage.spice
@@ -63,6 +63,20 @@ RDP   DPF   SUMP  1e7
 RDN   DNF   SUMN  1e7
 RCMO  CMF   CMO   1e7
 
+* ------------------------------------------------------------------------------
+* Charge step into the summing nodes
+* ------------------------------------------------------------------------------
+* 10 fF a side against the 250 fF flip capacitor: 0.5 V on each moves the
+* differential output by -40 mV.
+.param cstep=10f vstep=0.5 cflip=250f
+.csparam cstep={cstep}
+.csparam vstep={vstep}
+.csparam cflip={cflip}
+VSTP  STP   0     PWL(0 0 5n 0 6n {vstep})
+VSTN  STN   0     PWL(0 0 5n 0 6n {-vstep})
+CSTP  STP   SUMP  {cstep}
+CSTN  STN   SUMN  {cstep}
+
 .nodeset v(OUTP)=0.8 v(OUTN)=0.8
 
 .control
@@ -74,25 +88,55 @@ save v(outp) v(outn) v(sump) v(sumn) v(vcmi) v(inn) v(inp) i(vtdp) i(vtdn) v(cmo
 let pm_least = 1e3
 let cm_least = 1e3
 set levels_ok = 1
+set steps_ok = 1
 foreach vin 0 0.1 -0.1
   alter vips dc = 0.8 + ($vin)/2
   alter vins dc = 0.8 - ($vin)/2
   alter vtarget dc = 4*($vin)
 
 * ------------------------------------------------------------------------------
-* Operating point of the level
+* Operating point and closed-loop step
 * ------------------------------------------------------------------------------
+* .ac reads a margin about any equilibrium that .op finds, held or not, so the
+* margins count only where the loop also settles a step from the level's
+* operating point. The transient's initial solution is that operating point,
+* and no separate op is run.
+  tran 2n 100n 0 2n
+
 * The output must sit within 20 mV and 10% of 4 Vin and its common mode within
 * 50 mV of VCM, with the summing nodes within 10 mV of VCMI.
-  op
   let target   = 4*($vin)
-  let vstatic  = v(outp) - v(outn)
-  let cmstatic = 0.5*(v(outp) + v(outn))
-  let sumoff   = max(abs(v(sump) - v(vcmi)), abs(v(sumn) - v(vcmi)))
+  let vstatic  = v(outp)[0] - v(outn)[0]
+  let cmstatic = 0.5*(v(outp)[0] + v(outn)[0])
+  let sumoff   = max(abs(v(sump)[0] - v(vcmi)[0]), abs(v(sumn)[0] - v(vcmi)[0]))
   if abs(vstatic - target) ge 20e-3 + 0.1*abs(target) or abs(cmstatic - 0.8) ge 0.05 or sumoff ge 10e-3
     set levels_ok = 0
   end
   echo "level $vin: static output $&vstatic V against $&target V, common mode $&cmstatic V"
+
+* The differential output must rest within 0.2 mV before the step and over
+* the last 20 ns, and the common mode within 2 mV over the last 20 ns. The
+* step must lie within 25% of the charge over the nominal flip capacitor,
+* because the kit's MIM corners move that capacitor by 13% either way.
+  let vo      = v(outp) - v(outn)
+  let cm      = 0.5*(v(outp) + v(outn))
+  let early   = time le 5e-9
+  let late    = time ge 80e-9
+  let pre_hi  = vecmax(vo - 1e3*(1 - early))
+  let pre_lo  = vecmin(vo + 1e3*(1 - early))
+  let end_hi  = vecmax(vo - 1e3*(1 - late))
+  let end_lo  = vecmin(vo + 1e3*(1 - late))
+  let cm_hi   = vecmax(cm - 1e3*(1 - late))
+  let cm_lo   = vecmin(cm + 1e3*(1 - late))
+  let vjump   = 0.5*(end_hi + end_lo) - 0.5*(pre_hi + pre_lo)
+  let vexpect = -2*cstep*vstep/cflip
+  let vrest   = pre_hi - pre_lo
+  let vdrift  = end_hi - end_lo
+  let cmdrift = cm_hi - cm_lo
+  if vrest ge 0.2e-3 or vdrift ge 0.2e-3 or abs(vjump - vexpect) ge 0.25*abs(vexpect) or cmdrift ge 2e-3
+    set steps_ok = 0
+  end
+  echo "level $vin: step $&vjump V against $&vexpect V, moving $&vrest V before and $&vdrift V after, common mode $&cmdrift V"
 
 * ------------------------------------------------------------------------------
 * Loop gains
@@ -116,6 +160,10 @@ foreach vin 0 0.1 -0.1
   let td = ({$plot_tv}.tv*ri - 1)/({$plot_tv}.tv + ri + 2)
   let magd = db(td)
   let phd  = 180/pi*cph(td)
+* A failed meas keeps the value already there, which here reads as a zero
+* margin.
+  let fud  = 0
+  let phud = -180
   meas ac fud  when magd=0 fall=1
   meas ac phud find phd when magd=0 fall=1
   set pm_now = $&phud
@@ -134,6 +182,8 @@ foreach vin 0 0.1 -0.1
   let tc = ({$plot_tvc}.tvc*ric - 1)/({$plot_tvc}.tvc + ric + 2)
   let magc = db(tc)
   let phc  = 180/pi*cph(tc)
+  let fuc  = 0
+  let phuc = -180
   meas ac fuc  when magc=0 fall=1
   meas ac phuc find phc when magc=0 fall=1
   set cm_now = $&phuc
@@ -154,7 +204,7 @@ foreach vin 0 0.1 -0.1
   end
 end
 
-if $levels_ok = 1
+if $levels_ok = 1 and $steps_ok = 1
   let pm_deg    = pm_least
   let cm_pm_deg = cm_least
 else
