@@ -120,6 +120,25 @@ The following failures were met in the benches and in ngspice.
        and ss_cold over -40, 27 and 125 C every margin lies within 0.52 degrees of the step deck's, for 10 to 12
        CPU-seconds a run. The margins count only where the output lies within 20 mV and 10% of 4 Vin, its common mode
        within 50 mV of VCM and the summing nodes within 10 mV of VCMI.
+   * - With its levels set by DC sources, amp_loop no longer stepped the loop, so a margin could be read about an
+       operating point that the loop does not hold.
+     - Each level is stepped on the static copy from its own operating point (the transient's initial solution) by
+       10 fF from each summing node to a 0.5 V step, 100 ns with a 2 ns largest step. The margins print as 0 unless at
+       every level the differential output rests within 0.2 mV before the step and over the last 20 ns and lands within
+       25% of -40 mV, and the common mode holds within 2 mV. The flip capacitor is 218 to 283 fF over the MIM corners,
+       so the step is 45.8 mV at ff_hot and 35.3 mV at ss_cold. On the extracted core at tt and ss_cold pm_deg and
+       cm_pm_deg move by 0.12 degrees at most against the deck without the step (commit 68c0ebd), as the step
+       capacitors add 10 fF to each summing node. A run takes 7 to 14 CPU-seconds against 6 to 10 on the same shared
+       machine (7540 against 6970 solver iterations at ss_cold, -40 C). Figures from signoff sim of amp_loop on commit
+       6a3e866.
+   * - With the over-cancelling pair applied (tests/faults/pair_overcancel.patch, PMOS cascodes at 0.28 um in the
+       schematic and the layout), amp_loop on the extracted core printed pm_deg of 77.8 to 79.9 degrees at tt, and at
+       least 78.6 at ss_cold and 76.1 at ff_hot, with every step settled. The pair makes the amplifier's DC gain
+       negative, but above its first pole the amplifier is the same integrator, so the hold loop is conditionally
+       stable. With the step source raised to 10 V (a 0.8 V output step) the loop still settled at tt, 27 C, and its
+       closed-loop gain differed from the healthy stage's by 0.02%.
+     - None in amp_loop, because a step about a held level does not tell the two stages apart. The over-cancelling
+       pair is caught by amp_dc's signed incremental gain (gain_min_db 0 at tt over -40, 27 and 125 C).
 
 1.3 Comparator and ladder
 -------------------------
