@@ -25,7 +25,7 @@ switches are bootstrapped, so the sampling instant does not move with the input 
 Every block is a hand-written SPICE subcircuit on the kit's devices. The core (amplifier and CMFB) is drawn and is
 simulated from its extracted netlist in every bench that contains it. The other blocks are schematics with estimated
 wire loads. The later stages of the 9-bit pipeline are covered by a behavioural model fed by this stage's block runs
-(section 6.1), and the digital error correction that sums the four stage codes is synthesisable SystemVerilog
+(section 6.2), and the digital error correction that sums the four stage codes is synthesisable SystemVerilog
 (Digital error correction of the 9-bit pipeline, section 1).
 
 2 Block diagram
@@ -39,7 +39,7 @@ The figure below shows the blocks and the signals between them.
                |                     ^ selects p/z/n, 3 units a side               (drawn)             (next stage)
                +--> comparator x6 --> encoder (kit cells) ------+
                      ^ taps             ^ P1 P1E P1L P2 STB DEN                  T[5:0] (thermometer code out)
-   VREFP/VREFN --> ladder (res_high_po)  clockgen (kit cells) <-- CLK
+   VREFP/VREFN --> ladder (res_high_po)  clockgen (CMOS gates) <-- CLK
    IBIAS --> bias (mirrors, VCMI, VBCM, VBI) --> core, comparators
 
 3 Pins
@@ -162,8 +162,8 @@ passives at -40, 27 and 125 C, and noise runs them at 125 C.
 ========
 
 Each 200 ns period holds a sampling phase p1 while CLK is high and a hold phase p2 while it is low, each about 96 ns.
-All phases come from CLK through kit cells, and every fixed delay is one RC edge of a poly resistor into a MIM
-capacitor. The input is sampled when P1E falls, five kit cells after CLK's falling edge. P1E opens the summing nodes
+All phases come from CLK through static CMOS gates, and every fixed delay is one RC edge of a poly resistor into a MIM
+capacitor. The input is sampled when P1E falls, five gates after CLK's falling edge. P1E opens the summing nodes
 one RC delay before P1 ends (bottom-plate sampling). The comparators' top plates open on the same edge.
 After P2 rises, the strobe STB starts the comparators' decision, and the DAC enable DEN then closes the flip and DAC
 switches together and releases the outputs from their reset on VCM. Until DEN every bottom plate is open and the
@@ -172,8 +172,9 @@ next stage samples it. T[5:0] changes shortly after STB and holds until the next
 reads VOUTP, VOUTN and T[5:0] 1 ns before CLK rises.
 
 The delays between the phases are given in the following table. They are those of the clock generator's schematic as
-recorded in its netlist and in the design notes (Stage-one MDAC: design notes, section 1.4). No run made for this
-datasheet measured them again.
+recorded in its netlist and in the design notes (Stage-one MDAC: design notes, section 1.4), measured when its gates
+were kit cells. The gates have since become single devices of the same widths with their junctions, which moved the
+strobe by about 0.2 ns at tt on a 6-conversion cut. No run made for this datasheet measured the table again.
 
 .. list-table:: Phase delays, clock generator schematic
    :header-rows: 1
@@ -425,7 +426,53 @@ redundancy. At the nine crossing corners that the specification's ranges allow b
 shortest bench met every row, nominal and with the core extracted (Stage-one MDAC: benches at the crossing corners,
 section 1).
 
-6.1 Pipeline model
+6.1 Input-referred noise
+------------------------
+
+The noise bench holds the MDAC cell in its hold state with D = 0, with the core, bias and the next stage's input, and
+runs .noise from 1 kHz to 10 GHz at 125 C. The output noise is referred to the input through the gain measured at the
+same operating point, and the sampled kT/C comes from the unit capacitors as simulated at the corner. The following
+table gives the split, each part referred to the input, from single runs outside CI on the extracted core (tt and
+ss_cold on the noise deck of commit bccd438, ff_hot on commit b8f224f, the same deck).
+
+.. list-table:: Input-referred noise at 125 C
+   :header-rows: 1
+   :widths: 28 18 18 18
+
+   * - Part
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Sampling kT/C, 2kT/C of the sampled capacitance
+     - 104.9 uV
+     - 98.5 uV
+     - 112.1 uV
+   * - Sampled capacitance a side
+     - 1000 fF
+     - 1134 fF
+     - 875 fF
+   * - Amplifier and bias in the hold phase
+     - 159.4 uV
+     - 151.0 uV
+     - 170.0 uV
+   * - Switches of the MDAC and the next stage
+     - 18.8 uV
+     - 23.6 uV
+     - 16.8 uV
+   * - Source resistance of the pins
+     - 0.06 uV
+     - 0.05 uV
+     - 0.07 uV
+   * - Gain from the summing nodes' charge to the output, over the sampled capacitance
+     - 4.007
+     - 4.006
+     - 4.009
+   * - Total, root sum square (input_noise)
+     - 191.7 uV
+     - 181.8 uV
+     - 204.3 uV
+
+6.2 Pipeline model
 ------------------
 
 The sndr, dnl and inl rows come from a behavioural model of the whole 9-bit pipeline (crossboost/model.py), run by
@@ -462,8 +509,12 @@ Stages two and three are copies of stage one with half its capacitance, so their
 of 2, and stage four is a 3-bit flash whose seven comparators have the spread of stage one's six. The output code is
 64 D1 + 16 D2 + 4 D3 + D4. SNDR is taken from a coherent 4096-point record of a sine 1 dB below full scale, 821 cycles
 (1.002 MHz), and the same record at 1973 cycles (2.408 MHz, near Nyquist) is printed as sndr_nyquist_db. DNL and INL
-come from the code density of a ramp of 64 samples a code over 1.02 times full scale, end codes left out. In single
-runs outside CI the model bench took 3.5 to 5.1 CPU-minutes a corner.
+come from the code density of a ramp of 1024 samples an LSB over full scale and five codes beyond each end, end codes
+left out, with noise (dnl_lsb, inl_lsb) and without it (dnl_static_lsb, inl_static_lsb). Stages two to four decide on
+the same noisy held residue that their MDAC samples. The fitted output and level terms are what the held conversions
+show beyond the settled static curve, and the fit fails on a level offset beyond 20 mV, an output error beyond 1% or an
+output that does not rise with 4 Vin - D Vref. In single runs outside CI the model bench took 3.5 to 5.1 CPU-minutes a
+corner.
 
 The following table gives the model's figures at each corner of the same CI run.
 

@@ -62,7 +62,8 @@ listed as open has not been made yet, and the item stands in the pending list of
    * - R7
      - A pair that cancels 105% of the output conductance latches, yet AC magnitude and phase read as a healthy amplifier.
      - false pass of dc_gain and phase_margin
-     - amp_dc takes the signed incremental gain from closed-loop sweeps up and down; amp_loop adds a settling step.
+     - amp_dc takes the signed incremental gain from closed-loop sweeps up and down; amp_loop's step checks only that
+       each level holds, because the hold loop stays stable with the over-cancelling pair (design notes, section 1.2).
      - planted fault pair_overcancel (PMOS cascodes at 0.28 um in schematic and layout), caught by dc_gain in CI's
        sign-off run of commit b867bcb
    * - R8
