@@ -55,7 +55,7 @@ dec-flow:
 # ------------------------------------------------------------------------------
 # Each bench runs once a crossing, JOBS at a time, and every run keeps its log,
 # CPU time and record in build/crossings/BENCH/CORNER. STAGE_CROSSINGS can
-# narrow the stage's corners, because one stage run costs about 13 CPU-minutes.
+# narrow the stage's corners, because one stage run costs about 9 CPU-minutes.
 CROSS_CONFIG    := benches/crossings.toml
 CROSSINGS       ?= ss_hot_low ff_hot_low ff_cold_high sf_cold sf_hot fs_cold fs_hot ss_cold_rclow ff_hot_rchigh
 STAGE_CROSSINGS ?= $(CROSSINGS)

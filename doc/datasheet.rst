@@ -205,8 +205,8 @@ strobe by about 0.2 ns at tt on a 6-conversion cut. No run made for this datashe
      - 5.9
      - 3.0
 
-The sampling instant of the input path is given in the following table, from the track bench in CI's sign-off run of
-commit c45fbd4 (configuration stage1, nominal, extracted core). The skew is positive where the comparators sample
+The sampling instant of the input path is given in the following table, from the track bench in the CI run of commit
+311cf6c (configuration stage1, nominal, extracted core). The skew is positive where the comparators sample
 after the MDAC.
 
 .. list-table:: Sampling instant, track bench
@@ -218,29 +218,30 @@ after the MDAC.
      - ss_cold
      - ff_hot
    * - Spread of the MDAC's input track delay over 0.55 to 1.05 V, ns
-     - 0.003
-     - 0.052
+     - 0.004
+     - 0.051
      - 0.003
    * - Comparators' sampling skew against the MDAC, ns
      - 0.31
-     - -2.19
+     - -2.17
      - 0.17
 
-At ss_cold the skew moves with the input level by 2.90 ns, because the comparators' input gates are weakest near 0.9 V.
+At ss_cold the skew moves with the input level by 2.81 ns, because the comparators' input gates are weakest near 0.9 V.
 In the same bench every gate-source and gate-drain voltage of the input boosters stays within the supply pin's own
-peak, with 0.5 mV to spare at ff_hot.
+peak at tt and ss_cold (1.63 and 0.79 mV to spare), and passes it by 0.60 mV at ff_hot, an open item of the sign-off's
+pending list.
 
 6 Results over corners and mismatch
 ===================================
 
 The following table gives every row of the specification and of the project's own sign-off rows, with the worst figure
 at each corner and the worst overall. Gains and margins are the least over the three temperatures, errors the largest
-over the mismatch samples where the row has them. Unless the Source column says otherwise, the figures come from CI's
-sign-off run of commit c45fbd4 on a clean clone (configuration stage1, `signoff run signoff/stage1.toml`). "Extracted
-core" means the core's netlist extracted from its layout inside an otherwise schematic bench. The run ended SIGNOFF
-PASS, and its figures of the stage's own rows equal those of the earlier run of commit cb06c84 to the digits given.
+over the mismatch samples where the row has them. Unless the Source column says otherwise, the figures come from the
+CI run of commit 311cf6c on a fresh clone pinned to two cores (configuration stage1, `signoff run
+signoff/stage1.toml`), which ended SIGNOFF PASS. "Extracted core" means the core's netlist extracted from its layout
+inside an otherwise schematic bench.
 
-.. list-table:: Results, CI run of commit c45fbd4, configuration stage1
+.. list-table:: Results, CI run of commit 311cf6c, configuration stage1
    :header-rows: 1
    :widths: 22 12 10 10 10 18 18
 
@@ -274,119 +275,126 @@ PASS, and its figures of the stage's own rows equal those of the earlier run of 
      - schematic
    * - phase_margin, least of 0 and +-0.4 V residue
      - >= 55 deg
-     - 77.8 deg
-     - 78.0 deg
-     - 76.0 deg
-     - 76.0 deg, ff_hot at 125 C
+     - 77.9 deg
+     - 78.5 deg
+     - 76.1 deg
+     - 76.1 deg, ff_hot at 125 C
      - extracted core
    * - cm_phase_margin
      - >= 45 deg
-     - 92.7 deg
+     - 92.6 deg
      - 94.0 deg
-     - 90.8 deg
-     - 90.8 deg, ff_hot at 125 C
+     - 90.7 deg
+     - 90.7 deg, ff_hot at 125 C
      - extracted core
    * - function_tt, residue error at typical
      - <= 3 mV
-     - 0.848 mV
+     - 0.854 mV
      -
      -
-     - 0.848 mV, tt
+     - 0.854 mV, tt
      - extracted core
    * - function_corners, residue error
      - <= 3 mV
-     - 0.848 mV
-     - 0.789 mV
-     - 1.219 mV
-     - 1.219 mV, ff_hot
+     - 0.854 mV
+     - 0.791 mV
+     - 1.211 mV
+     - 1.211 mV, ff_hot
      - extracted core
    * - residue_error, 4 mismatch samples a corner
      - <= 3 mV
-     - 1.088 mV
+     - 1.086 mV
      - 1.450 mV
-     - 2.013 mV
-     - 2.013 mV, ff_hot sample 2
+     - 2.004 mV
+     - 2.004 mV, ff_hot sample 2
      - extracted core
    * - power, at 5 MS/s from every supply and reference
      - <= 5 mW
-     - 1.229 mW
+     - 1.230 mW
      -
      -
-     - 1.229 mW, tt
+     - 1.230 mW, tt
      - extracted core
    * - startup, conversions to settle after power-up
      - <= 10 cycles
      - 2
      - 1
      - 2
-     - 2, tt and ff_hot
+     - 2, tt
      - extracted core
    * - comparator_threshold, 8 mismatch samples a corner
      - <= 45 mV
-     - 19.4 mV
-     - 19.0 mV
-     - 21.5 mV
-     - 21.5 mV, ff_hot sample 7
+     - 15.6 mV
+     - 25.7 mV
+     - 15.9 mV
+     - 25.7 mV, ss_cold sample 2
      - schematic
    * - input_noise, at 125 C
      - <= 250 uV
-     - 204.9 uV
-     - 198.0 uV
-     - 216.0 uV
-     - 216.0 uV, ff_hot
-     - extracted core, estimate from .noise plus kT/C
+     - 191.7 uV
+     - 181.8 uV
+     - 204.3 uV
+     - 204.3 uV, ff_hot at 125 C
+     - extracted core, .noise plus kT/C
    * - stage_decisions, farthest decision past its threshold
      - <= 45 mV
-     - 0 mV
-     - 0 mV
-     - 0 mV
-     - 0 mV, every corner
+     - 0.0 mV
+     - 0.0 mV
+     - 0.0 mV
+     - 0.0 mV, tt
+     - extracted core
+   * - stage_decisions_mismatch, 4 mismatch samples a corner
+     - <= 45 mV
+     - 0.0 mV
+     - 14.9 mV
+     - 14.9 mV
+     - 14.9 mV, ss_cold sample 4
      - extracted core
    * - track_spread, input track delay over 0.55 to 1.05 V
      - <= 0.2 ns
+     - 0.004 ns
+     - 0.051 ns
      - 0.003 ns
-     - 0.052 ns
-     - 0.003 ns
-     - 0.052 ns, ss_cold
+     - 0.051 ns, ss_cold
      - extracted core
    * - sndr, -1 dBFS sine
      - >= 52.5 dB
-     - 54.4 dB
-     - 54.5 dB
-     - 54.1 dB
-     - 54.1 dB, ff_hot
+     - 54.47 dB
+     - 54.48 dB
+     - 54.17 dB
+     - 54.17 dB, ff_hot
      - model
    * - sndr_stretch
      - >= 54 dB (stretch)
-     - 54.4 dB
-     - 54.5 dB
-     - 54.1 dB
-     - 54.1 dB, ff_hot
+     - 54.47 dB
+     - 54.48 dB
+     - 54.17 dB
+     - 54.17 dB, ff_hot
      - model
    * - dnl, largest magnitude
      - none (stretch)
-     - 0.196 LSB
-     - 0.148 LSB
-     - 0.165 LSB
-     - 0.196 LSB, tt
+     - 0.151 LSB
+     - 0.128 LSB
+     - 0.159 LSB
+     - 0.159 LSB, ff_hot
      - model
    * - inl, largest magnitude
      - none (stretch)
-     - 0.252 LSB
-     - 0.252 LSB
-     - 0.254 LSB
-     - 0.254 LSB, ff_hot
+     - 0.191 LSB
+     - 0.196 LSB
+     - 0.208 LSB
+     - 0.208 LSB, ff_hot
      - model
    * - model_agreement, model against transistor residues
      - <= 1 mV
-     - 0.105 mV
-     - 0.030 mV
-     - 0.044 mV
-     - 0.105 mV, tt
+     - 0.098 mV
+     - 0.026 mV
+     - 0.042 mV
+     - 0.098 mV, tt
      - model and extracted core
    * - dec_function, failing vectors
      - <= 0
-     - 0 of 1,200
+     - 0
      -
      -
      - 0 of 1,200 model vectors
@@ -396,7 +404,14 @@ PASS, and its figures of the stage's own rows equal those of the earlier run of 
      - 0
      -
      -
-     - 0 at 46 instants
+     - 0 at 54 instants
+     - logic simulation
+   * - dec_valid, instants with a wrong CODE or CODE_VALID after reset
+     - <= 0
+     - 0
+     -
+     -
+     - 0 at 54 instants over two releases
      - logic simulation
    * - dec_routing, routing violations
      - <= 0
@@ -407,17 +422,17 @@ PASS, and its figures of the stage's own rows equal those of the earlier run of 
      - stock flow
    * - dec_setup, worst setup slack at slow and fast
      - >= 0 ns
-     - 4.032 ns
+     - 3.654 ns
      -
      -
-     - 4.032 ns, ss_n40C_1v60 library
+     - 3.654 ns, ss_n40C_1v60 library
      - stock flow
    * - dec_hold, worst hold slack at slow and fast
      - >= 0 ns
-     - 0.120 ns
+     - 0.135 ns
      -
      -
-     - 0.120 ns, ff_n40C_1v95 library
+     - 0.135 ns, ff_n40C_1v95 library
      - stock flow
 
 In the same run the stage bench printed Vref at the pins of 498.4 to 498.7 mV and a largest residue of 466.1 mV
@@ -432,8 +447,8 @@ section 1).
 The noise bench holds the MDAC cell in its hold state with D = 0, with the core, bias and the next stage's input, and
 runs .noise from 1 kHz to 10 GHz at 125 C. The output noise is referred to the input through the gain measured at the
 same operating point, and the sampled kT/C comes from the unit capacitors as simulated at the corner. The following
-table gives the split, each part referred to the input, from single runs outside CI on the extracted core (tt and
-ss_cold on the noise deck of commit bccd438, ff_hot on commit b8f224f, the same deck).
+table gives the split, each part referred to the input, from the noise bench and its post script in the CI run of
+commit 311cf6c (configuration stage1, extracted core).
 
 .. list-table:: Input-referred noise at 125 C
    :header-rows: 1
@@ -518,7 +533,7 @@ corner.
 
 The following table gives the model's figures at each corner of the same CI run.
 
-.. list-table:: Model figures, CI run of commit c45fbd4
+.. list-table:: Model figures, CI run of commit 311cf6c
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -527,30 +542,38 @@ The following table gives the model's figures at each corner of the same CI run.
      - ss_cold
      - ff_hot
    * - SNDR near 1 MHz, dB
-     - 54.44
-     - 54.45
-     - 54.14
+     - 54.47
+     - 54.48
+     - 54.17
    * - SNDR near 2.4 MHz, dB
-     - 54.38
      - 54.41
-     - 54.16
+     - 54.44
+     - 54.18
    * - SNDR near 1 MHz with an ideal stage-four flash, dB
-     - 54.43
-     - 54.46
-     - 54.14
-   * - Largest DNL, LSB
+     - 54.49
+     - 54.51
+     - 54.17
+   * - Largest DNL with noise, LSB
+     - 0.151
+     - 0.128
+     - 0.159
+   * - Largest INL with noise, LSB
+     - 0.191
      - 0.196
+     - 0.208
+   * - Largest DNL without noise, LSB
+     - 0.139
+     - 0.122
      - 0.148
-     - 0.165
-   * - Largest INL, LSB
-     - 0.252
-     - 0.252
-     - 0.254
+   * - Largest INL without noise, LSB
+     - 0.174
+     - 0.181
+     - 0.196
 
 The ideal 9-bit quantiser gives 54.9 dB for the same record. The stage-four flash costs little because its comparator
 spread at a nominal corner is a few millivolts. model_check runs a 14-point staircase of the whole stage on
 transistors, two points inside each end of every code's segment 25 mV from the thresholds, and the noiseless model
-on the same inputs, codes and Vref. The residues agree within 0.105 mV (tt), 0.030 mV (ss_cold) and 0.044 mV
+on the same inputs, codes and Vref. The residues agree within 0.098 mV (tt), 0.026 mV (ss_cold) and 0.042 mV
 (ff_hot), without any offset removed.
 
 7 Amplifier gain with and without the cross-coupled pair
@@ -558,13 +581,13 @@ on the same inputs, codes and Vref. The residues agree within 0.105 mV (tt), 0.0
 
 The least incremental differential gain over +-0.5 V of output is given in the following table for every corner and
 temperature, with the pair and with the pair removed. Each row keeps its corner's process, supply and passives and
-sets the temperature. The figures come from the amp_dc bench in CI's sign-off run of commit c45fbd4 (configuration
-stage1). The gain with the pair is that of the extracted core. The plain copy needs separate cascode gate ports that
-the drawn cell does not have, so its gain comes from the schematic, and the difference between the two columns also
-holds the difference between the two netlists. The cancelled share is 1 - 10^(-difference/20), the part of the first
+sets the temperature. The figures come from the amp_dc bench in the CI run of commit 311cf6c (configuration stage1),
+the same to the digits given as in the run of commit c45fbd4. The gain with the pair is that of the extracted core.
+The plain copy needs separate cascode gate ports that the drawn cell does not have, so its gain comes from the
+schematic, and the difference between the two columns also holds the difference between the two netlists. The cancelled share is 1 - 10^(-difference/20), the part of the first
 stage's output conductance that the pair cancels.
 
-.. list-table:: Least incremental gain, amp_dc bench, CI run of commit c45fbd4
+.. list-table:: Least incremental gain, amp_dc bench, CI run of commit 311cf6c
    :header-rows: 1
    :widths: 16 16 22 22 12 12
 
@@ -630,7 +653,7 @@ stage's output conductance that the pair cancels.
      - 0.60
 
 The pair adds 3.7 to 8.1 dB, least at ss_cold and 125 C. The drawn core alone, in its own configuration (core, CI run
-of commit c45fbd4), gives 100.03, 102.81 and 94.50 dB at tt, ss_cold and ff_hot, the same figures as the stage
+of commit 311cf6c), gives 100.03, 102.81 and 94.50 dB at tt, ss_cold and ff_hot, the same figures as the stage
 configuration's runs at 27, -40 and 125 C. The pair must never cancel the whole output conductance, or the first stage
 latches, and amp_dc then reads 0 dB. The largest share met at the crossing corners is 0.84 (ss, 1.62 V, low
 resistors, 125 C, `make crossings` on commit b867bcb, extracted core).
@@ -645,30 +668,30 @@ a sign-off run folder, and the run is named under each plot.
 --------------------
 
 The figure below shows the residue of the 32-point staircase against the input at the three corners, with the ideal
-4 Vin - D Vref, and the error left after one fitted offset. It comes from the nominal stage runs in CI's sign-off run
-of commit c45fbd4 (configuration stage1, extracted core).
+4 Vin - D Vref, and the error left after one fitted offset. It comes from the nominal stage runs in the CI run of
+commit 311cf6c (configuration stage1, extracted core).
 
 .. figure:: residue_transfer.png
    :width: 600px
 
-   Residue and residue error, stage bench, CI run of commit c45fbd4, extracted core
+   Residue and residue error, stage bench, CI run of commit 311cf6c, extracted core
 
 At every corner the error rises within each code's segment and falls where the code changes, so it follows the
 residue itself. A straight-line fit of the error against the residue on the same sample tables gives 0.18%, 0.17% and
-0.25% of the residue at tt, ss_cold and ff_hot, and leaves at most 0.14 mV (ff_hot).
+0.25% of the residue at tt, ss_cold and ff_hot, and leaves at most 0.13 mV (ff_hot).
 
 8.2 Gain against output
 -----------------------
 
 The figure below shows the incremental gain against differential output at every corner and temperature, with the
-pair (extracted core) and without it (schematic), from the amp_dc bench's sweeps in CI's sign-off run of commit
-c45fbd4. The gain is flat within about 1 dB over +-0.5 V, because the pair is driven from the cascode nodes, which
+pair (extracted core) and without it (schematic), from the amp_dc bench's sweeps in the CI run of commit
+311cf6c. The gain is flat within about 1 dB over +-0.5 V, because the pair is driven from the cascode nodes, which
 barely swing.
 
 .. figure:: amp_gain.png
    :width: 600px
 
-   Incremental gain against output, amp_dc bench, CI run of commit c45fbd4
+   Incremental gain against output, amp_dc bench, CI run of commit 311cf6c
 
 8.3 Model
 ---------
@@ -679,17 +702,17 @@ and INL from the code-density ramp, one figure a corner, from the model bench in
 .. figure:: model_tt.png
    :width: 600px
 
-   Pipeline model at tt, CI run of commit c45fbd4
+   Pipeline model at tt, CI run of commit 311cf6c
 
 .. figure:: model_ss_cold.png
    :width: 600px
 
-   Pipeline model at ss_cold, CI run of commit c45fbd4
+   Pipeline model at ss_cold, CI run of commit 311cf6c
 
 .. figure:: model_ff_hot.png
    :width: 600px
 
-   Pipeline model at ff_hot, CI run of commit c45fbd4
+   Pipeline model at ff_hot, CI run of commit 311cf6c
 
 9 Layout of the core
 ====================
@@ -704,10 +727,10 @@ the top cell. The GDS is built from the script and never committed.
 
    Drawn core, generated by layout/core.py (`make layout`) from the committed script
 
-The core's own checks are given in the following table, from CI's run of commit c45fbd4 in configuration core
+The core's own checks are given in the following table, from the CI run of commit 311cf6c in configuration core
 (`signoff run signoff/core.toml`, SIGNOFF PASS).
 
-.. list-table:: Drawn core, CI run of commit c45fbd4, configuration core
+.. list-table:: Drawn core, CI run of commit 311cf6c, configuration core
    :header-rows: 1
    :widths: 40 25 35
 

@@ -171,7 +171,8 @@ listed as open has not been made yet, and the item stands in the pending list of
        machine three plot tests failed and no sign-off run started.
      - blocks CI
      - .ci/install installs every package the project imports, and make setup calls it and nothing else.
-     - The pinned CI run (README, section 5) on a fresh clone after matplotlib and gdstk were uninstalled.
+     - CI of commit 311cf6c on a fresh clone with an empty HOME after matplotlib and gdstk were uninstalled: the tests
+       and both sign-off runs ran, both SIGNOFF PASS.
    * - E2
      - The whole CI took 271 and 342 CPU-minutes on two clean-clone runs of the same figures, which two cores would
        finish in 136 to 171 minutes against CI's 120.
@@ -179,8 +180,9 @@ listed as open has not been made yet, and the item stands in the pending list of
      - The clock generator from single-device gates (84 transistors instead of 208), a time-step guard on the strobe's
        buffer and the latch splits in place of a global chgtol in the stage and startup decks, a largest step of 5 ns,
        amp_loop from DC operating points, and the DAC-unit fault aimed at one stage run at tt.
-     - README, section 5: the cost table and the pinned CI run. The whole staircase against the chgtol=1e-15 deck is
-       in the design notes (section 1.2).
+     - Not met. CI of commit 311cf6c pinned to two cores took 234.6 CPU-minutes and 122.4 minutes, so the item stays
+       open as ci_cpu_budget. Each stage run takes a third less than on the deck of commit 68c0ebd (README, section
+       5), and the whole staircase against the chgtol=1e-15 deck is in the design notes (section 1.2).
    * - E3
      - The startup figure counted conversions until the residue stayed within 3 mV of the mean of the run's own last
        three, with their own code, so a stage that powers up latched, its output on a rail and its code wrong, read
@@ -222,7 +224,7 @@ listed as open has not been made yet, and the item stands in the pending list of
      - hides a wrong decision
      - A second row, stage_decisions_mismatch, judges the four mismatch samples that the residue_error row already
        runs at each corner.
-     - The stage rows of the pinned CI run (README, section 2).
+     - CI of commit 311cf6c: stage_decisions_mismatch 14.9 mV at most (ss_cold sample 4), stage_decisions 0 mV.
    * - E8
      - DNL and INL came from a ramp of 64 samples a code, so a pipeline whose only error is stage one's 200 uV of noise
        read 0.15 LSB of DNL and 0.12 LSB of INL.

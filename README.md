@@ -15,7 +15,7 @@ with All Digital Transistors Amplifier", Section 2).
              │                     ▲ selects p/z/n, 3 units a side                (drawn, extracted)   (next stage)
              └─► comparator x6 ──► encoder (kit cells) ──────┘
                    ▲ taps             ▲ P1 P1E P1L P2 STB DEN                  T[5:0] (thermometer code out)
- VREFP/VREFN ──► ladder (res_high_po)  clockgen (kit cells) ◄── CLK
+ VREFP/VREFN ──► ladder (res_high_po)  clockgen (CMOS gates) ◄── CLK
  IBIAS ──► bias (mirrors, VCMI, VBCM, VBI) ──► core, comparators
 ```
 
@@ -32,15 +32,13 @@ correction that aligns and sums the four stage codes into 9 bits is rtl/dec.sv (
 
 ## 2 Results
 
-The table gives each row of the specification with its worst figure over corners, temperatures and mismatch samples,
-from CI's sign-off runs of commit c45fbd4 on a clean clone (`signoff run signoff/stage1.toml` and `signoff run
-signoff/core.toml`, both SIGNOFF PASS). In every bench that instantiates the core (amplifier and CMFB) the core
-is its netlist extracted from the drawn layout, and the other blocks are schematics with estimated wire loads, so
-"extracted core" below means the extracted core inside an otherwise schematic bench. The gain without the pair comes
-from the schematic alone. The stage's own figures equal those of the earlier CI run of commit cb06c84 to the digits
-given, and CI's run of commit d69e499 wrote the same values.csv. signoff labels every stage1 row as measured on the
-schematic, which CI prints as a 'tool:' item of signoff/pending; the Source column here names the netlist from each
-run's cells header. The last column names the configuration of the run.
+The table gives each row of the specification and of the project's own with its worst figure over corners,
+temperatures and mismatch samples, from the CI run of commit 311cf6c on a fresh clone pinned to two cores (`signoff run
+signoff/stage1.toml` and `signoff run signoff/core.toml`, both SIGNOFF PASS). In every bench that instantiates the core
+(amplifier and CMFB) the core is its netlist extracted from the drawn layout, and the other blocks are schematics with
+estimated wire loads, so "extracted core" below means the extracted core inside an otherwise schematic bench, which is
+why signoff labels the stage's rows as measured on the schematic. The gain without the pair comes from the schematic
+alone. The last column names the configuration of the run.
 
 | Row | Limit | Worst figure | Where | Source | Run |
 |---|---|---|---|---|---|
@@ -48,40 +46,44 @@ run's cells header. The last column names the configuration of the run.
 | dc_gain of the drawn core alone | >= 66 dB | 94.5 dB | ff_hot | extracted core | core |
 | dc_gain_stretch | >= 75 dB | 88.2 dB | ss_cold, 125 C | extracted core | stage1 |
 | dc_gain_without_pair | none | 84.5 to 97.5 dB | every corner | schematic | stage1 |
-| phase_margin (least of 0 and +-0.4 V residue) | >= 55 deg | 76.0 deg | ff_hot, 125 C | extracted core | stage1 |
-| cm_phase_margin | >= 45 deg | 90.8 deg | ff_hot, 125 C | extracted core | stage1 |
-| function_tt (residue error) | <= 3 mV | 0.848 mV | tt | extracted core | stage1 |
-| function_corners | <= 3 mV | 1.219 mV | ff_hot | extracted core | stage1 |
-| residue_error (4 mismatch samples a corner) | <= 3 mV | 2.013 mV | ff_hot, sample 2 | extracted core | stage1 |
-| power | <= 5 mW | 1.229 mW | tt | extracted core | stage1 |
-| startup | <= 10 cycles | 2 cycles | tt and ff_hot (1 at ss_cold) | extracted core | stage1 |
-| comparator_threshold (8 mismatch samples a corner) | <= 45 mV | 21.5 mV | ff_hot, sample 7 | schematic | stage1 |
-| input_noise | <= 250 uV | 216.0 uV | ff_hot, 125 C | extracted core, .noise plus kT/C | stage1 |
-| stage_decisions (own row, nominal runs) | <= 45 mV | 0 mV (14.9 mV in ss_cold sample 4) | every corner | extracted core | stage1 |
-| track_spread (own row) | <= 0.2 ns | 0.052 ns | ss_cold | extracted core | stage1 |
+| phase_margin (least of 0 and +-0.4 V residue) | >= 55 deg | 76.1 deg | ff_hot, 125 C | extracted core | stage1 |
+| cm_phase_margin | >= 45 deg | 90.7 deg | ff_hot, 125 C | extracted core | stage1 |
+| function_tt (residue error) | <= 3 mV | 0.854 mV | tt | extracted core | stage1 |
+| function_corners | <= 3 mV | 1.211 mV | ff_hot | extracted core | stage1 |
+| residue_error (4 mismatch samples a corner) | <= 3 mV | 2.004 mV | ff_hot, sample 2 | extracted core | stage1 |
+| power | <= 5 mW | 1.230 mW | tt | extracted core | stage1 |
+| startup (settled at D = 2 within 20 mV of 4 Vin - D Vref) | <= 10 cycles | 2 cycles | tt and ff_hot (1 at ss_cold) | extracted core | stage1 |
+| comparator_threshold (8 mismatch samples a corner) | <= 45 mV | 25.7 mV | ss_cold, sample 2 | schematic | stage1 |
+| input_noise (MDAC cell in its hold state) | <= 250 uV | 204.3 uV | ff_hot, 125 C | extracted core, .noise plus kT/C | stage1 |
+| stage_decisions (own row, nominal runs) | <= 45 mV | 0 mV | every corner | extracted core | stage1 |
+| stage_decisions_mismatch (own row, 4 samples a corner) | <= 45 mV | 14.9 mV | ss_cold, sample 4 | extracted core | stage1 |
+| track_spread (own row) | <= 0.2 ns | 0.051 ns | ss_cold | extracted core | stage1 |
 | core DRC (KLayout and Magic), LVS | zero errors, match | zero errors, match | | drawn core | core |
-| sndr (-1 dBFS sine near 1 MHz) | >= 52.5 dB | 54.14 dB | ff_hot | model fed by block runs on the extracted core | stage1 |
-| sndr_stretch | >= 54 dB | 54.14 dB | ff_hot | model | stage1 |
-| dnl (largest magnitude, code density) | none | 0.196 LSB | tt | model | stage1 |
-| inl (largest magnitude) | none | 0.254 LSB | ff_hot | model | stage1 |
-| model_agreement (14-point staircase) | <= 1 mV | 0.105 mV | tt (0.030 ss_cold, 0.044 ff_hot) | model against extracted core | stage1 |
+| sndr (-1 dBFS sine near 1 MHz) | >= 52.5 dB | 54.17 dB | ff_hot | model fed by block runs on the extracted core | stage1 |
+| sndr_stretch | >= 54 dB | 54.17 dB | ff_hot | model | stage1 |
+| dnl (largest magnitude, 1024 samples an LSB) | none | 0.159 LSB | ff_hot | model | stage1 |
+| inl (largest magnitude) | none | 0.208 LSB | ff_hot | model | stage1 |
+| model_agreement (14-point staircase) | <= 1 mV | 0.098 mV | tt (0.026 ss_cold, 0.042 ff_hot) | model against extracted core | stage1 |
 | dec_function (model vectors) | 0 | 0 of 1,200 | | RTL in Icarus | stage1 |
-| dec_reset (unknown bits after reset) | 0 | 0 at 46 instants | | RTL in Icarus | stage1 |
+| dec_reset (unknown bits after reset) | 0 | 0 at 54 instants | | RTL in Icarus | stage1 |
+| dec_valid (own row, CODE and CODE_VALID after reset) | 0 | 0 at 54 instants | | RTL in Icarus | stage1 |
 | dec_routing | 0 | 0 | | stock flow, sky130hd | stage1 |
-| dec_setup (5% derate) | >= 0 ns | 4.032 ns | ss_n40C_1v60 library | routed block, OpenSTA | stage1 |
-| dec_hold (5% derate) | >= 0 ns | 0.120 ns | ff_n40C_1v95 library | routed block, OpenSTA | stage1 |
+| dec_setup (5% derate) | >= 0 ns | 3.654 ns | ss_n40C_1v60 library | routed block, OpenSTA | stage1 |
+| dec_hold (5% derate) | >= 0 ns | 0.135 ns | ff_n40C_1v95 library | routed block, OpenSTA | stage1 |
 
 Beside the rows, the stage prints Vref at the pins (498.4 to 498.7 mV) and its largest residue (466.1 mV, ff_hot), and
 the track bench prints the comparators' sampling skew against the MDAC for the model: 0.31 ns at tt, 0.17 ns at
-ff_hot and -2.19 ns at ss_cold (comparators first), which moves by 2.90 ns with level at ss_cold. In the same bench
-every gate-source and gate-drain voltage of the input boosters stays within the supply pin's own peak (0.5 mV to spare
-at ff_hot), and VCMI moves by 4.6 mV at most (ff_hot) over the input levels as they are sampled. The model prints a
-second SNDR near Nyquist (2.408 MHz) of 54.16 to 54.41 dB, and 54.14 to 54.46 dB with an ideal stage-four flash
-(the datasheet, section 6.1, gives the model and its parameters). The drawn core is 13,985 um2 with 761 fF of
-extracted wiring. All four planted faults are caught: the PMOS cascodes drawn at 0.28 um by dc_gain (0 dB at every
-corner), the cascode gates strapped to their own half by the core's LVS, one MDAC unit drawn 10.03 um a side instead
-of 11.03 um by sndr (40.2 to 40.4 dB), and stage two's half-period delay left out of the error correction by
-dec_function (504 of 1,200 vectors wrong).
+ff_hot and -2.17 ns at ss_cold (comparators first), which moves by 2.81 ns with level at ss_cold. VCMI moves by 4.7 mV
+at most (ff_hot) over the input levels as they are sampled. In the same bench the input boosters' gate-source and
+gate-drain voltages stay within the supply pin's own peak at tt (1.63 mV to spare) and ss_cold (0.79 mV), but pass it
+by 0.60 mV at ff_hot, where the earlier clock generator of kit cells left 0.54 mV to spare; this is listed in
+signoff/pending. The model prints a second SNDR near Nyquist (2.408 MHz) of 54.18 to 54.44 dB, 54.17 to 54.51 dB with
+an ideal stage-four flash, and a DNL and INL without noise of 0.148 and 0.196 LSB at most (ff_hot); the datasheet,
+section 6.2, gives the model and its parameters. The drawn core is 13,985 um2 with 761 fF of extracted wiring. All
+five planted faults are caught: the PMOS cascodes drawn at 0.28 um by dc_gain (0 dB at every corner and temperature), the
+cascode gates strapped to their own half by the core's LVS, one MDAC unit drawn 10.03 um a side instead of 11.03 um by
+function_tt (25.4 mV), stage two's half-period delay left out of the error correction by dec_function (504 of 1,200
+vectors wrong), and CODE_VALID raised one period early by dec_valid (4 instants wrong).
 
 At the nine crossing corners that the specification's ranges allow beyond these three (doc/crossings.rst, `make
 crossings` on commit b867bcb, and for the track bench on commit 441560d, nominal, core extracted) every row is met.
@@ -118,42 +120,50 @@ the specification: signoff/stage1.limits.toml, included by signoff/stage1.toml (
 signoff/core.limits.toml, included by signoff/core.toml (the drawn core, kind analog: DRC, LVS, extraction and the gain
 of the extracted core). Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed
 is on the pending list. CI (`.ci/run`) installs what it uses, runs `make test`, draws the core, runs `signoff run` on
-both configurations with the CPU time of each, and prints signoff/pending.
+both configurations with the CPU time of each, prints signoff/pending and ends with its own CPU time. Beside the locked
+rows, signoff/stage1.toml holds rows of the project's own: stage_decisions and stage_decisions_mismatch (no stage
+decision more than 45 mV past its threshold, nominal and over the residue_error row's mismatch samples), track_spread
+and dec_valid (CODE and CODE_VALID after reset).
 
 ## 5 Cost
 
 CI may run on a machine with two cores and must finish within 120 minutes, so its CPU time, summed over every process,
-is the budget. The table gives each bench's CPU time for one run, measured with /usr/bin/time around `signoff sim` on
-this machine at the commit named, and the number of runs that CI makes (corners, temperatures, mismatch samples and
-faults). .ci/run prints the CPU time of each whole `signoff run`.
+is the budget: 180 CPU-minutes for the whole .ci/run, shown by one run pinned to two cores that finishes within 100
+minutes. The table gives each bench's CPU time for one run, measured with /usr/bin/time around `signoff sim` on this
+machine at the commit named while other runs shared it, and the number of runs that CI makes (corners, temperatures,
+mismatch samples and faults). .ci/run prints the CPU time of each whole `signoff run` and of itself.
 
 | Bench | CPU-min a run | Runs in CI | CPU-min in CI | Run that measured it |
 |---|---|---|---|---|
-| amp_dc | 0.08 | 21 (9 stage, 3 core, 9 fault) | 1.7 | ss_cold, three temperatures, working tree of b867bcb |
-| amp_loop, three output levels | 1.7 | 9 | 15.4 | ss_cold, three temperatures, the same |
-| noise | 0.08 | 3 | 0.2 | ss_cold, the same |
-| track, 18 conversions | 3.7 | 3 | 11.1 | ss_cold, commit c6d7c83 |
-| stage | 12.9 | 15 (3 plain, 12 mismatch) | 194 | ss_cold, commit cb06c84 (11.4 for the deck of commit 2e2bb7c, measured beside it) |
-| startup | 5.0 | 3 | 15.0 | ss_cold, commit cb06c84 |
-| comparators | 1.3 | 24 (mismatch) | 31.2 | ss_cold, the same |
-| model (amp_dc, noise, comparators and track, then the pipeline) | 4.6 | 6 (3 plain, 3 fault) | 27.6 | ss_cold, commit c6d7c83 |
-| model_check (amp_dc and track, then 17 conversions of the stage) | 8.9 | 3 | 26.7 | ss_cold, the same |
-| dec_sim | 0.05 | 2 (1 plain, 1 fault) | 0.1 | working tree of 69b3c0c |
-| dec_flow | 4.2 | 1 | 4.2 | commit 221247b |
+| amp_dc | 0.05 | 21 (9 stage, 3 core, 9 fault) | 1.1 | ss_cold, three temperatures, commit b8f224f |
+| amp_loop, three output levels with a step each | 0.18 | 9 | 1.7 | ss_cold, -40 C, commit 6a3e866 (0.13 to 0.24 over the corners) |
+| noise | 0.09 | 3 | 0.3 | ff_hot at 125 C, commit b8f224f |
+| track, 18 conversions | 2.5 | 3 | 7.6 | ss_cold, commit b8f224f |
+| stage | 8.7 | 16 (3 plain, 12 mismatch, 1 fault) | 139 | ss_cold, commit b8f224f (8.7 at tt, 8.0 at ff_hot) |
+| startup | 3.1 | 3 | 9.3 | ss_cold, commit b8f224f |
+| comparators | 0.92 | 24 (mismatch) | 22 | ss_cold, two samples, commit b8f224f |
+| model (amp_dc, noise, comparators and track, then the pipeline) | 3.6 | 3 | 10.8 | tt, commit b8f224f |
+| model_check (amp_dc and track, then 17 conversions of the stage) | 6.5 | 3 | 19.5 | tt, commit b8f224f |
+| dec_sim | 0.05 | 3 (1 plain, 2 faults) | 0.2 | commit e82798e |
+| dec_flow | 4.3 | 1 | 4.3 | commit e82798e |
 | core DRC, LVS, extraction, layout fault | | 1 | 0.5 | CI's core run |
-| Sum of the above | | | 328 | |
-| CI, whole (both `signoff run`) | | | 271.2 | CI on a clean clone, commit c45fbd4: user plus system of each run, 43 minutes on eight cores |
-| CI, whole, again | | | 341.8 | CI on a clean clone, commit d69e499, same figures to the last digit: 57 minutes on eight cores |
+| Sum of the above | | | 216 | |
+| CI, whole, pinned to two cores | | | 234.6 | CI of commit 311cf6c on a fresh clone, `taskset -c 0,1`, empty HOME, matplotlib and gdstk uninstalled first: 122.4 minutes |
 
-The sum of single runs overstates CI, because most stage runs are at tt and ff_hot, which take less than ss_cold. The
-stage run misses its 5 CPU-minute target after four recorded attempts, and with it the whole CI misses the plan's
-budget of 180 CPU-minutes. Its time goes where latches, gates and switches move. A profile of six conversions at tt (commit
-d4c3f6e, ngspice's rusage) gave about 800 accepted and 270 rejected time points a conversion at 3.6 Newton iterations
-each, with three quarters of the time in device evaluation, one ninth in factoring, and about 20 CPU-seconds a run spent
-expanding the kit's subcircuits before the transient starts. The points gather at the clock edges: about 75 in the
-1.5 ns after CLK rises, 65 as P1 rises, 190 from CLK falling until P1 has fallen, 40 as P2 rises, 50 while the six
-latches decide and 40 at DEN. Quiet stretches take one point a nanosecond. Without the six comparators the same cut took
-48% less time, and with an ideal encoder 16% less.
+The pinned run took 234.6 CPU-minutes (13,992 s user and 85 s system over the whole .ci/run) and 122.4 minutes on two
+cores, of which the stage configuration's `signoff run` took 121.6 (its spec check 113 minutes, its faults 9). It
+therefore misses both the plan's 180 CPU-minutes and its 100 minutes on two cores, and it passes CI's limit of 120
+minutes by 2.4 minutes, so on a two-core machine this CI would not land. Each of the 15 stage runs of the spec check
+held a core for 8.5 to 10.4 minutes (9.4 on average, from its files' times), more than the 8.0 to 8.7 CPU-minutes of
+the single runs on the shared eight-core machine, which is why the sum of single runs understates the pinned run.
+ci_cpu_budget stays in signoff/pending with this figure.
+
+The stage runs are most of CI, and each still takes about 8.5 CPU-minutes against the plan's 5. Its time goes where
+latches, gates and switches move. A profile of six conversions at tt on the deck of commit 68c0ebd (ngspice's rusage,
+with the sign-off's own .spiceinit) gave about 720 accepted and 250 rejected time points a conversion at 3.6 Newton
+iterations each, with three quarters of the time in device evaluation and about 20 CPU-seconds a run spent expanding
+the kit's devices before the transient starts, about 30 ms a transistor. The points gather at the clock edges; quiet
+stretches take one point a nanosecond.
 
 The attempts, each on the stage's run deck:
 
@@ -169,18 +179,15 @@ The attempts, each on the stage's run deck:
 4. trtol 20 in the stage deck, against ngspice's default of 7 (commit 2bdfb18, whole staircase at tt, both run side by
    side): 384.8 against 622.7 CPU-seconds, 38% less, but a decision lay 139.5 mV past its threshold and the residue
    error moved from 0.848 to 1.043 mV, so trtol stays at its default.
-
-The bootstrapped input switches, the wider flip gates and the comparators' wider sampling gates came after the second
-attempt and gave back part of it, and the smoothed booster clocks, the heavier P1E wiring and the track bench with the
-amplifier in its loop (4.2 CPU-minutes a run at reltol 5e-4, against 0.3 before) added more. CPU time on this machine
-also moves between measurements by more than a tenth: the stage deck of commit 2e2bb7c took 11.4 CPU-minutes at
-ss_cold beside the one of commit cb06c84, where it had taken 10.2 earlier. The pipeline model, model_check and the
-error correction's flow then added about 60 CPU-minutes of single runs, of which CI showed 12 more CPU-minutes in all
-(259.0 on commit cb06c84, 271.2 on commit c45fbd4). The next CI run, of commit d69e499, whose changes since c45fbd4
-touch no bench and gave the same values.csv, took 341.8 CPU-minutes and 57 minutes on eight cores, a quarter more, with
-nothing else of this project running, so CPU time on this machine moves with what else the host carries. Eight cores
-finish CI within an hour, but a two-core machine would need about 136 to 171 minutes, past the 120 in which a CI run
-must finish.
+5. Devices and time points (commits 4633ecf to b8f224f, whole staircase): the clock generator from single-device
+   gates with their junctions, 84 transistors instead of 208; a largest step of 5 ns; and a time-step guard on the
+   strobe's buffer and the six latch splits in place of chgtol=1e-15 (design notes, section 1.2). Against the deck of
+   commit 68c0ebd the stage took 524, 523 and 480 CPU-seconds at tt, ss_cold and ff_hot against 782, 810 and 780, a
+   third less, with every output within 0.027 mV of the chgtol=1e-15 deck and every bit the same. With the guard,
+   trtol 14 and reltol 2e-3 each let a 0.2 ns step span the strobe's edge again on a 6-conversion cut, so both stay
+   at their defaults. The startup deck carries the same changes (184 against 338 CPU-seconds at ss_cold), amp_loop now
+   sets its levels by DC sources, and the DAC-unit fault reruns one stage run at tt instead of the model at three
+   corners.
 
 ## 6 Documents
 
