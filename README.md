@@ -72,21 +72,22 @@ alone. The last column names the configuration of the run.
 | dec_hold (5% derate) | >= 0 ns | 0.135 ns | ff_n40C_1v95 library | routed block, OpenSTA | stage1 |
 
 Beside the rows, the stage prints Vref at the pins (498.4 to 498.7 mV) and its largest residue (466.1 mV, ff_hot), and
-the track bench prints the comparators' sampling skew against the MDAC for the model: 0.31 ns at tt, 0.17 ns at
-ff_hot and -2.17 ns at ss_cold (comparators first), which moves by 2.81 ns with level at ss_cold. VCMI moves by 4.7 mV
-at most (ff_hot) over the input levels as they are sampled. In the same bench the input boosters' gate-source and
-gate-drain voltages stay within the supply pin's own peak at tt (1.63 mV to spare) and ss_cold (0.79 mV), but pass it
-by 0.60 mV at ff_hot, where the earlier clock generator of kit cells left 0.54 mV to spare; this is listed in
-signoff/pending. The model prints a second SNDR near Nyquist (2.408 MHz) of 54.18 to 54.44 dB, 54.17 to 54.51 dB with
-an ideal stage-four flash, and a DNL and INL without noise of 0.148 and 0.196 LSB at most (ff_hot); the datasheet,
-section 6.2, gives the model and its parameters. The drawn core is 13,985 um2 with 761 fF of extracted wiring. All
-five planted faults are caught: the PMOS cascodes drawn at 0.28 um by dc_gain (0 dB at every corner and temperature), the
-cascode gates strapped to their own half by the core's LVS, one MDAC unit drawn 10.03 um a side instead of 11.03 um by
-function_tt (25.4 mV), stage two's half-period delay left out of the error correction by dec_function (504 of 1,200
-vectors wrong), and CODE_VALID raised one period early by dec_valid (4 instants wrong).
+the track bench prints the comparators' sampling skew against the MDAC for the model: 0.31 ns at tt, 0.17 ns at ff_hot
+and -2.17 ns at ss_cold (comparators first), which moves by 2.81 ns with level at ss_cold. VCMI moves by 4.7 mV at most
+(ff_hot) over the input levels as they are sampled. In the same bench the input boosters' gate-source and gate-drain
+voltages stay within the supply pin's own peak at tt (1.63 mV to spare) and ss_cold (0.79 mV), but pass it by 0.60 mV at
+ff_hot, where the earlier clock generator of kit cells left 0.54 mV to spare, and signoff/pending lists it. The model
+prints a second SNDR near Nyquist (2.408 MHz) of 54.18 to 54.44 dB, 54.17 to 54.51 dB with an ideal stage-four flash,
+and a DNL and INL without noise of 0.148 and 0.196 LSB at most (ff_hot). The datasheet, section 6.2, gives the model and
+its parameters. The drawn core is 13,985 um2 with 761 fF of extracted wiring. All five planted faults are caught: the
+PMOS cascodes drawn at 0.28 um by dc_gain (0 dB at every corner and temperature), the cascode gates strapped to their
+own half by the core's LVS, one MDAC unit drawn 10.03 um a side instead of 11.03 um by function_tt (25.4 mV), stage
+two's half-period delay left out of the error correction by dec_function (504 of 1,200 vectors wrong), and CODE_VALID
+raised one period early by dec_valid (4 instants wrong).
 
 At the nine crossing corners that the specification's ranges allow beyond these three (doc/crossings.rst, `make
-crossings` on commit b867bcb, and for the track bench on commit 441560d, nominal, core extracted) every row is met.
+crossings` on commit b867bcb, and for the track bench on commit 441560d, nominal, core extracted, both before the clock
+generator's gates became single devices) every row is met.
 The least gain is 84.5 dB (ff, 1.98 V, high resistors, 125 C), the largest cancellation by the pair 0.84 (ss, 1.62 V,
 low resistors, 125 C), the least phase margin 73.1 degrees, the largest residue error 1.06 mV and the largest spread of
 the input track delay 0.085 ns (ss_cold with low resistors and capacitors).
