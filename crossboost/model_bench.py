@@ -6,8 +6,8 @@
 `model` runs the block benches at the sign-off corner, builds the pipeline from them and prints
 sndr_db, sndr_nyquist_db, dnl_lsb and inl_lsb, with the noiseless dnl_static_lsb and
 inl_static_lsb. `check` runs a 14-point staircase of the whole stage on transistors and the
-noiseless model on the same inputs and codes, and prints residue_diff_mv. `summary` reads both benches' logs from a sign-off run folder and gives each
-figure at every corner with the worst.
+noiseless model on the same inputs and codes, and prints residue_diff_mv. `summary` reads both
+benches' logs from a sign-off run folder and gives each figure at every corner with the worst.
 """
 
 import argparse
