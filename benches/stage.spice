@@ -9,8 +9,10 @@ stage: whole stage on a 32-point input staircase
 
 * Looser than the configuration's 1e-4, which would double the run time (the
 * comparison on the whole staircase is in the design notes). The latches'
-* regeneration is kept in short steps by the guard below, not by a global chgtol.
-.options reltol=1e-3 klu
+* regeneration and the sampling edges are kept in short steps by the guard
+* below, so the charge floor of the truncation error control can rise to 1e-13
+* for every other node (design notes, section 1.2).
+.options reltol=1e-3 chgtol=1e-13 klu
 
 * ------------------------------------------------------------------------------
 * Supplies, references and bias

@@ -9,7 +9,10 @@ startup: whole stage from power-up at a fixed input
 
 * Looser than the configuration's 1e-4, which would double the run time (the
 * comparison on the whole staircase is in the design notes). The latches'
-* regeneration is kept in short steps by the guard below, not by a global chgtol.
+* regeneration and the sampling edges are kept in short steps by the guard
+* below. The stage deck's raised chgtol is not used here, because at 1e-12 the
+* conversion that samples as VDD passes 90% at ss_cold ended on another code
+* (design notes, section 1.2), and a start-up is judged on such conversions.
 .options reltol=1e-3 klu
 
 * ------------------------------------------------------------------------------

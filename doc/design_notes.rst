@@ -141,6 +141,31 @@ The following failures were met in the benches and in ngspice.
    * - trtol 14 with that guard took the strobe's edge in 0.2 ns steps again from the third conversion of a
        6-conversion cut at tt, and the latch in one step.
      - trtol stays at its default of 7.
+   * - With the default chgtol of 1e-14 the charge of every small node stayed under the truncation error control,
+       and the stage took about 490 accepted and 200 rejected time points a conversion, nearly all in the 20 ns
+       after each clock edge (a 7-conversion cut at tt: 3409 accepted and 1444 rejected, none of them Newton
+       failures, as itl4 30 and 100 changed neither count). Raised alone, chgtol kept every output within 0.035 mV
+       and every bit on the whole staircase at ss_cold and ff_hot up to 1e-12, but 3e-12 swapped two thermometer
+       bits at ff_hot, one 108 mV past its threshold, and 1e-11 put bits wrong at both corners. At 1e-12 seven of
+       the twelve mismatch runs changed a bit, and ff_hot sample 4 decided 52 mV past a threshold. Copies of the
+       latch splits onto 100 pF through 0.1 ohm gave a wrong bit 50 mV past its threshold at tt.
+     - The guard also copies P1E and P1L, the sampling edges of the comparators and the MDAC. With them at 1e-12
+       five of those seven runs kept every bit, but two still changed a bit within 15 mV of its threshold and
+       residues moved by up to 0.24 mV. At 3e-13 with them ss_cold sample 3 decided 52 mV past a threshold. The
+       stage deck sets chgtol=1e-13 with them. Against CI's runs of commit 311cf6c, all fifteen stage runs of the
+       sign-off (three corners, four mismatch samples each) kept every decision within 15 mV of its threshold
+       (wrong_bit_mv as before, or 13.0 against 11.2 mV at ff_hot sample 2), and their residue_err_mv moved by
+       0.036 mV at most. The nominal staircases at ss_cold and ff_hot kept every bit with every output within 0.002
+       and 0.018 mV. Two mismatch runs changed one bit each at the 300 mV point, 12 mV below the +5/8 threshold and
+       within the comparator's own offset, and in ss_cold sample 3 one output moved by 0.15 mV with its bits the
+       same. At ss_cold chgtol 1e-13 took 410 against 544 CPU-seconds, side by side on the shared machine. These
+       are single runs outside CI of the run decks with the changes made by hand.
+   * - At chgtol 1e-12 the startup bench at ss_cold read code 3 at the end of conversion 4, which samples as VDD
+       passes 90%, over a residue of code 2, and cycles_to_settle went from 1 to 2. The track bench's booster
+       stress margin moved by 1.9 mV at ss_cold at chgtol 1e-13 and by up to 7 mV at 1e-12, and its P1 edge by up
+       to 0.2 ns.
+     - Both keep the default chgtol. With the guard's P1E and P1L copies startup gave cycles_to_settle 2, 1 and 2 at
+       tt, ss_cold and ff_hot as before, with settled errors within 0.001 mV.
    * - A sign-off deck rerun by hand found other comparator thresholds than signoff's own run of the same deck,
        because signoff's runs read a .spiceinit that sets ngbehavior=hsa.
      - Reruns of a deck read the run folder's spice/.spiceinit.

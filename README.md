@@ -189,6 +189,16 @@ The attempts, each on the stage's run deck:
    at their defaults. The startup deck carries the same changes (184 against 338 CPU-seconds at ss_cold), amp_loop now
    sets its levels by DC sources, and the DAC-unit fault reruns one stage run at tt instead of the model at three
    corners.
+6. The charge floor of the truncation error control (design notes, section 1.2). A 7-conversion cut at tt took about
+   490 accepted and 200 rejected time points a conversion, none of them Newton failures, nearly all in the 20 ns after
+   each clock edge, where the charges of small nodes set the steps. The stage deck now sets chgtol=1e-13 instead of
+   the default 1e-14, and the time-step guard also copies P1E and P1L, the sampling edges. All fifteen stage runs of
+   the sign-off, run by hand against CI's runs of commit 311cf6c, kept every decision within 15 mV of its threshold
+   and their residue error within 0.036 mV, and the nominal staircases at ss_cold and ff_hot kept every bit with
+   every output within 0.018 mV. At ss_cold chgtol 1e-13 took a quarter less CPU time (410 against 544
+   CPU-seconds side by side). Higher floors were tried and dropped: at 3e-13 a mismatch run decided 52 mV past a
+   threshold, and at 1e-12 residues moved by up to 0.24 mV. The startup and track benches keep the default, because
+   at 1e-12 a start-up conversion ended on another code and the track bench's stress margin moved by millivolts.
 
 ## 6 Documents
 
