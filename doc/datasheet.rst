@@ -206,7 +206,7 @@ strobe by about 0.2 ns at tt on a 6-conversion cut. No run made for this datashe
      - 3.0
 
 The sampling instant of the input path is given in the following table, from the track bench in the CI run of commit
-311cf6c (configuration stage1, nominal, extracted core). The skew is positive where the comparators sample
+48b7bd8 (configuration stage1, nominal, extracted core). The skew is positive where the comparators sample
 after the MDAC.
 
 .. list-table:: Sampling instant, track bench
@@ -237,11 +237,11 @@ pending list.
 The following table gives every row of the specification and of the project's own sign-off rows, with the worst figure
 at each corner and the worst overall. Gains and margins are the least over the three temperatures, errors the largest
 over the mismatch samples where the row has them. Unless the Source column says otherwise, the figures come from the
-CI run of commit 311cf6c on a fresh clone pinned to two cores (configuration stage1, `signoff run
+CI run of commit 48b7bd8 on a fresh clone pinned to two cores (configuration stage1, `signoff run
 signoff/stage1.toml`), which ended SIGNOFF PASS. "Extracted core" means the core's netlist extracted from its layout
 inside an otherwise schematic bench.
 
-.. list-table:: Results, CI run of commit 311cf6c, configuration stage1
+.. list-table:: Results, CI run of commit 48b7bd8, configuration stage1
    :header-rows: 1
    :widths: 22 12 10 10 10 18 18
 
@@ -289,31 +289,31 @@ inside an otherwise schematic bench.
      - extracted core
    * - function_tt, residue error at typical
      - <= 3 mV
-     - 0.854 mV
+     - 0.851 mV
      -
      -
-     - 0.854 mV, tt
+     - 0.851 mV, tt
      - extracted core
    * - function_corners, residue error
      - <= 3 mV
-     - 0.854 mV
-     - 0.791 mV
-     - 1.211 mV
-     - 1.211 mV, ff_hot
+     - 0.851 mV
+     - 0.790 mV
+     - 1.212 mV
+     - 1.212 mV, ff_hot
      - extracted core
    * - residue_error, 4 mismatch samples a corner
      - <= 3 mV
-     - 1.086 mV
-     - 1.450 mV
-     - 2.004 mV
-     - 2.004 mV, ff_hot sample 2
+     - 1.082 mV
+     - 1.448 mV
+     - 2.039 mV
+     - 2.039 mV, ff_hot sample 2
      - extracted core
    * - power, at 5 MS/s from every supply and reference
      - <= 5 mW
-     - 1.230 mW
+     - 1.229 mW
      -
      -
-     - 1.230 mW, tt
+     - 1.229 mW, tt
      - extracted core
    * - startup, conversions to settle after power-up
      - <= 10 cycles
@@ -387,10 +387,10 @@ inside an otherwise schematic bench.
      - model
    * - model_agreement, model against transistor residues
      - <= 1 mV
-     - 0.098 mV
-     - 0.026 mV
-     - 0.042 mV
-     - 0.098 mV, tt
+     - 0.101 mV
+     - 0.030 mV
+     - 0.041 mV
+     - 0.101 mV, tt
      - model and extracted core
    * - dec_function, failing vectors
      - <= 0
@@ -448,7 +448,7 @@ The noise bench holds the MDAC cell in its hold state with D = 0, with the core,
 runs .noise from 1 kHz to 10 GHz at 125 C. The output noise is referred to the input through the gain measured at the
 same operating point, and the sampled kT/C comes from the unit capacitors as simulated at the corner. The following
 table gives the split, each part referred to the input, from the noise bench and its post script in the CI run of
-commit 311cf6c (configuration stage1, extracted core).
+commit 48b7bd8 (configuration stage1, extracted core).
 
 .. list-table:: Input-referred noise at 125 C
    :header-rows: 1
@@ -533,7 +533,7 @@ corner.
 
 The following table gives the model's figures at each corner of the same CI run.
 
-.. list-table:: Model figures, CI run of commit 311cf6c
+.. list-table:: Model figures, CI run of commit 48b7bd8
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -573,7 +573,7 @@ The following table gives the model's figures at each corner of the same CI run.
 The ideal 9-bit quantiser gives 54.9 dB for the same record. The stage-four flash costs little because its comparator
 spread at a nominal corner is a few millivolts. model_check runs a 14-point staircase of the whole stage on
 transistors, two points inside each end of every code's segment 25 mV from the thresholds, and the noiseless model
-on the same inputs, codes and Vref. The residues agree within 0.098 mV (tt), 0.026 mV (ss_cold) and 0.042 mV
+on the same inputs, codes and Vref. The residues agree within 0.101 mV (tt), 0.030 mV (ss_cold) and 0.041 mV
 (ff_hot), without any offset removed.
 
 7 Amplifier gain with and without the cross-coupled pair
@@ -581,13 +581,13 @@ on the same inputs, codes and Vref. The residues agree within 0.098 mV (tt), 0.0
 
 The least incremental differential gain over +-0.5 V of output is given in the following table for every corner and
 temperature, with the pair and with the pair removed. Each row keeps its corner's process, supply and passives and
-sets the temperature. The figures come from the amp_dc bench in the CI run of commit 311cf6c (configuration stage1),
+sets the temperature. The figures come from the amp_dc bench in the CI run of commit 48b7bd8 (configuration stage1),
 the same to the digits given as in the run of commit c45fbd4. The gain with the pair is that of the extracted core.
 The plain copy needs separate cascode gate ports that the drawn cell does not have, so its gain comes from the
 schematic, and the difference between the two columns also holds the difference between the two netlists. The cancelled share is 1 - 10^(-difference/20), the part of the first
 stage's output conductance that the pair cancels.
 
-.. list-table:: Least incremental gain, amp_dc bench, CI run of commit 311cf6c
+.. list-table:: Least incremental gain, amp_dc bench, CI run of commit 48b7bd8
    :header-rows: 1
    :widths: 16 16 22 22 12 12
 
@@ -653,7 +653,7 @@ stage's output conductance that the pair cancels.
      - 0.60
 
 The pair adds 3.7 to 8.1 dB, least at ss_cold and 125 C. The drawn core alone, in its own configuration (core, CI run
-of commit 311cf6c), gives 100.03, 102.81 and 94.50 dB at tt, ss_cold and ff_hot, the same figures as the stage
+of commit 48b7bd8), gives 100.03, 102.81 and 94.50 dB at tt, ss_cold and ff_hot, the same figures as the stage
 configuration's runs at 27, -40 and 125 C. The pair must never cancel the whole output conductance, or the first stage
 latches, and amp_dc then reads 0 dB. The largest share met at the crossing corners is 0.84 (ss, 1.62 V, low
 resistors, 125 C, `make crossings` on commit b867bcb, extracted core).
@@ -669,12 +669,12 @@ a sign-off run folder, and the run is named under each plot.
 
 The figure below shows the residue of the 32-point staircase against the input at the three corners, with the ideal
 4 Vin - D Vref, and the error left after one fitted offset. It comes from the nominal stage runs in the CI run of
-commit 311cf6c (configuration stage1, extracted core).
+commit 48b7bd8 (configuration stage1, extracted core).
 
 .. figure:: residue_transfer.png
    :width: 600px
 
-   Residue and residue error, stage bench, CI run of commit 311cf6c, extracted core
+   Residue and residue error, stage bench, CI run of commit 48b7bd8, extracted core
 
 At every corner the error rises within each code's segment and falls where the code changes, so it follows the
 residue itself. A straight-line fit of the error against the residue on the same sample tables gives 0.18%, 0.17% and
@@ -685,13 +685,13 @@ residue itself. A straight-line fit of the error against the residue on the same
 
 The figure below shows the incremental gain against differential output at every corner and temperature, with the
 pair (extracted core) and without it (schematic), from the amp_dc bench's sweeps in the CI run of commit
-311cf6c. The gain is flat within about 1 dB over +-0.5 V, because the pair is driven from the cascode nodes, which
+48b7bd8. The gain is flat within about 1 dB over +-0.5 V, because the pair is driven from the cascode nodes, which
 barely swing.
 
 .. figure:: amp_gain.png
    :width: 600px
 
-   Incremental gain against output, amp_dc bench, CI run of commit 311cf6c
+   Incremental gain against output, amp_dc bench, CI run of commit 48b7bd8
 
 8.3 Model
 ---------
@@ -702,17 +702,17 @@ and INL from the code-density ramp, one figure a corner, from the model bench in
 .. figure:: model_tt.png
    :width: 600px
 
-   Pipeline model at tt, CI run of commit 311cf6c
+   Pipeline model at tt, CI run of commit 48b7bd8
 
 .. figure:: model_ss_cold.png
    :width: 600px
 
-   Pipeline model at ss_cold, CI run of commit 311cf6c
+   Pipeline model at ss_cold, CI run of commit 48b7bd8
 
 .. figure:: model_ff_hot.png
    :width: 600px
 
-   Pipeline model at ff_hot, CI run of commit 311cf6c
+   Pipeline model at ff_hot, CI run of commit 48b7bd8
 
 9 Layout of the core
 ====================
@@ -727,10 +727,10 @@ the top cell. The GDS is built from the script and never committed.
 
    Drawn core, generated by layout/core.py (`make layout`) from the committed script
 
-The core's own checks are given in the following table, from the CI run of commit 311cf6c in configuration core
+The core's own checks are given in the following table, from the CI run of commit 48b7bd8 in configuration core
 (`signoff run signoff/core.toml`, SIGNOFF PASS).
 
-.. list-table:: Drawn core, CI run of commit 311cf6c, configuration core
+.. list-table:: Drawn core, CI run of commit 48b7bd8, configuration core
    :header-rows: 1
    :widths: 40 25 35
 

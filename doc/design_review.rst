@@ -179,10 +179,12 @@ listed as open has not been made yet, and the item stands in the pending list of
      - blocks CI
      - The clock generator from single-device gates (84 transistors instead of 208), a time-step guard on the strobe's
        buffer and the latch splits in place of a global chgtol in the stage and startup decks, a largest step of 5 ns,
-       amp_loop from DC operating points, and the DAC-unit fault aimed at one stage run at tt.
-     - Not met. CI of commit 311cf6c pinned to two cores took 234.6 CPU-minutes and 122.4 minutes, so the item stays
-       open as ci_cpu_budget. Each stage run takes a third less than on the deck of commit 68c0ebd (README, section
-       5), and the whole staircase against the chgtol=1e-15 deck is in the design notes (section 1.2).
+       amp_loop from DC operating points, and the DAC-unit fault aimed at one stage run at tt. Then chgtol 1e-13 in
+       the stage deck, with the guard also on P1E and P1L.
+     - Not met. CI of commit 48b7bd8 pinned to two cores took 194.3 CPU-minutes and 99.7 minutes (234.6 and 122.4 at
+       commit 311cf6c), so it lands within CI's 120 minutes but the item stays open as ci_cpu_budget. The whole
+       staircase against the chgtol=1e-15 deck, and every stage run of the sign-off against the default chgtol, are
+       in the design notes (section 1.2).
    * - E3
      - The startup figure counted conversions until the residue stayed within 3 mV of the mean of the run's own last
        three, with their own code, so a stage that powers up latched, its output on a rail and its code wrong, read

@@ -33,7 +33,7 @@ correction that aligns and sums the four stage codes into 9 bits is rtl/dec.sv (
 ## 2 Results
 
 The table gives each row of the specification and of the project's own with its worst figure over corners,
-temperatures and mismatch samples, from the CI run of commit 311cf6c on a fresh clone pinned to two cores (`signoff run
+temperatures and mismatch samples, from the CI run of commit 48b7bd8 on a fresh clone pinned to two cores (`signoff run
 signoff/stage1.toml` and `signoff run signoff/core.toml`, both SIGNOFF PASS). In every bench that instantiates the core
 (amplifier and CMFB) the core is its netlist extracted from the drawn layout, and the other blocks are schematics with
 estimated wire loads, so "extracted core" below means the extracted core inside an otherwise schematic bench, which is
@@ -48,10 +48,10 @@ alone. The last column names the configuration of the run.
 | dc_gain_without_pair | none | 84.5 to 97.5 dB | every corner | schematic | stage1 |
 | phase_margin (least of 0 and +-0.4 V residue) | >= 55 deg | 76.1 deg | ff_hot, 125 C | extracted core | stage1 |
 | cm_phase_margin | >= 45 deg | 90.7 deg | ff_hot, 125 C | extracted core | stage1 |
-| function_tt (residue error) | <= 3 mV | 0.854 mV | tt | extracted core | stage1 |
-| function_corners | <= 3 mV | 1.211 mV | ff_hot | extracted core | stage1 |
-| residue_error (4 mismatch samples a corner) | <= 3 mV | 2.004 mV | ff_hot, sample 2 | extracted core | stage1 |
-| power | <= 5 mW | 1.230 mW | tt | extracted core | stage1 |
+| function_tt (residue error) | <= 3 mV | 0.851 mV | tt | extracted core | stage1 |
+| function_corners | <= 3 mV | 1.212 mV | ff_hot | extracted core | stage1 |
+| residue_error (4 mismatch samples a corner) | <= 3 mV | 2.039 mV | ff_hot, sample 2 | extracted core | stage1 |
+| power | <= 5 mW | 1.229 mW | tt | extracted core | stage1 |
 | startup (settled at D = 2 within 20 mV of 4 Vin - D Vref) | <= 10 cycles | 2 cycles | tt and ff_hot (1 at ss_cold) | extracted core | stage1 |
 | comparator_threshold (8 mismatch samples a corner) | <= 45 mV | 25.7 mV | ss_cold, sample 2 | schematic | stage1 |
 | input_noise (MDAC cell in its hold state) | <= 250 uV | 204.3 uV | ff_hot, 125 C | extracted core, .noise plus kT/C | stage1 |
@@ -63,7 +63,7 @@ alone. The last column names the configuration of the run.
 | sndr_stretch | >= 54 dB | 54.17 dB | ff_hot | model | stage1 |
 | dnl (largest magnitude, 1024 samples an LSB) | none | 0.159 LSB | ff_hot | model | stage1 |
 | inl (largest magnitude) | none | 0.208 LSB | ff_hot | model | stage1 |
-| model_agreement (14-point staircase) | <= 1 mV | 0.098 mV | tt (0.026 ss_cold, 0.042 ff_hot) | model against extracted core | stage1 |
+| model_agreement (14-point staircase) | <= 1 mV | 0.101 mV | tt (0.030 ss_cold, 0.041 ff_hot) | model against extracted core | stage1 |
 | dec_function (model vectors) | 0 | 0 of 1,200 | | RTL in Icarus | stage1 |
 | dec_reset (unknown bits after reset) | 0 | 0 at 54 instants | | RTL in Icarus | stage1 |
 | dec_valid (own row, CODE and CODE_VALID after reset) | 0 | 0 at 54 instants | | RTL in Icarus | stage1 |
@@ -140,31 +140,31 @@ mismatch samples and faults). .ci/run prints the CPU time of each whole `signoff
 | amp_loop, three output levels with a step each | 0.18 | 9 | 1.7 | ss_cold, -40 C, commit 6a3e866 (0.13 to 0.24 over the corners) |
 | noise | 0.09 | 3 | 0.3 | ff_hot at 125 C, commit b8f224f |
 | track, 18 conversions | 2.5 | 3 | 7.6 | ss_cold, commit b8f224f |
-| stage | 8.7 | 16 (3 plain, 12 mismatch, 1 fault) | 139 | ss_cold, commit b8f224f (8.7 at tt, 8.0 at ff_hot) |
+| stage | 6.7 | 16 (3 plain, 12 mismatch, 1 fault) | 107 | ss_cold, commit 48b7bd8 (6.4 at tt) |
 | startup | 3.1 | 3 | 9.3 | ss_cold, commit b8f224f |
 | comparators | 0.92 | 24 (mismatch) | 22 | ss_cold, two samples, commit b8f224f |
 | model (amp_dc, noise, comparators and track, then the pipeline) | 3.6 | 3 | 10.8 | tt, commit b8f224f |
-| model_check (amp_dc and track, then 17 conversions of the stage) | 6.5 | 3 | 19.5 | tt, commit b8f224f |
+| model_check (amp_dc and track, then 17 conversions of the stage) | 6.6 | 3 | 19.7 | tt, commit 48b7bd8 |
 | dec_sim | 0.05 | 3 (1 plain, 2 faults) | 0.2 | commit e82798e |
 | dec_flow | 4.3 | 1 | 4.3 | commit e82798e |
 | core DRC, LVS, extraction, layout fault | | 1 | 0.5 | CI's core run |
-| Sum of the above | | | 216 | |
-| CI, whole, pinned to two cores | | | 234.6 | CI of commit 311cf6c on a fresh clone, `taskset -c 0,1`, empty HOME, matplotlib and gdstk uninstalled first: 122.4 minutes |
+| Sum of the above | | | 184 | |
+| CI, whole, pinned to two cores | | | 194.3 | CI of commit 48b7bd8 on a fresh clone, `taskset -c 0,1`, empty HOME, matplotlib and gdstk uninstalled first: 99.7 minutes |
 
-The pinned run took 234.6 CPU-minutes (13,992 s user and 85 s system over the whole .ci/run) and 122.4 minutes on two
-cores, of which the stage configuration's `signoff run` took 121.6 (its spec check 113 minutes, its faults 9). It
-therefore misses both the plan's 180 CPU-minutes and its 100 minutes on two cores, and it passes CI's limit of 120
-minutes by 2.4 minutes, so on a two-core machine this CI would not land. Each of the 15 stage runs of the spec check
-held a core for 8.5 to 10.4 minutes (9.4 on average, from its files' times), more than the 8.0 to 8.7 CPU-minutes of
-the single runs on the shared eight-core machine, which is why the sum of single runs understates the pinned run.
+The pinned run took 194.3 CPU-minutes (11,580 s user and 77 s system over the whole .ci/run) and 99.7 minutes on two
+cores, of which the stage configuration's `signoff run` took 99.1 (its spec check 94.5 minutes, its faults 4.6). It
+finished 0.3 minutes inside the plan's 100 and well inside CI's 120, so on two cores this CI lands, but it misses the
+plan's 180 CPU-minutes by 14. Each of the 15 stage runs of the spec check held a core for 6.0 to 8.6 minutes (7.2 on
+average, from its files' times), against 8.5 to 10.4 in the pinned run of commit 311cf6c. That is more than the 6.4
+to 6.7 CPU-minutes of the single runs, which is why the table's sum of 184 understates the pinned run.
 ci_cpu_budget stays in signoff/pending with this figure.
 
-The stage runs are most of CI, and each still takes about 8.5 CPU-minutes against the plan's 5. Its time goes where
+The stage runs are still most of CI, at about 7 CPU-minutes a run against the plan's 5. Their time goes where
 latches, gates and switches move. A profile of six conversions at tt on the deck of commit 68c0ebd (ngspice's rusage,
 with the sign-off's own .spiceinit) gave about 720 accepted and 250 rejected time points a conversion at 3.6 Newton
 iterations each, with three quarters of the time in device evaluation and about 20 CPU-seconds a run spent expanding
-the kit's devices before the transient starts, about 30 ms a transistor. The points gather at the clock edges; quiet
-stretches take one point a nanosecond.
+the kit's devices before the transient starts, about 30 ms a transistor. The points gather at the clock edges, and
+quiet stretches took one point a nanosecond before the largest step became 5 ns.
 
 The attempts, each on the stage's run deck:
 
