@@ -147,8 +147,8 @@ The following failures were met in the benches and in ngspice.
        failures, as itl4 30 and 100 changed neither count). Raised alone, chgtol kept every output within 0.035 mV
        and every bit on the whole staircase at ss_cold and ff_hot up to 1e-12, but 3e-12 swapped two thermometer
        bits at ff_hot, one 108 mV past its threshold, and 1e-11 put bits wrong at both corners. At 1e-12 seven of
-       the twelve mismatch runs changed a bit, and ff_hot sample 4 decided 52 mV past a threshold. Copies of the
-       latch splits onto 100 pF through 0.1 ohm gave a wrong bit 50 mV past its threshold at tt.
+       the twelve mismatch runs changed a bit, and ff_hot sample 4 decided 52 mV past a threshold. At 1e-12 copies
+       of the latch splits onto 100 pF through 0.1 ohm gave a wrong bit 50 mV past its threshold at tt.
      - The guard also copies P1E and P1L, the sampling edges of the comparators and the MDAC. With them at 1e-12
        five of those seven runs kept every bit, but two still changed a bit within 15 mV of its threshold and
        residues moved by up to 0.24 mV. At 3e-13 with them ss_cold sample 3 decided 52 mV past a threshold. The
