@@ -166,6 +166,20 @@ The following failures were met in the benches and in ngspice.
        to 0.2 ns.
      - Both keep the default chgtol. With the guard's P1E and P1L copies startup gave cycles_to_settle 2, 1 and 2 at
        tt, ss_cold and ff_hot as before, with settled errors within 0.001 mV.
+   * - With the stage's guard (strobe, latch splits, P1E and P1L on 10 pF) at chgtol 1e-13, the comparators bench put
+       one threshold of mismatch sample 2 at ff_hot 11 mV from the chgtol=1e-15 run, a wrong decision early in the
+       search. With the guard at the default chgtol brackets moved by up to 2 mV (24 runs at commit 67b72f1).
+     - The comparators deck keeps chgtol=1e-15 without the guard. The guarded run at the default chgtol took only 8%
+       less.
+   * - The startup deck at chgtol 1e-13 decided another code in the conversion that samples at 61% of VDD at tt,
+       with cycles_to_settle 2, 1 and 2 as before.
+     - The startup deck keeps the default chgtol.
+   * - A largest step of 10 ns in the stage deck let a decision at ss_cold fall 106 mV past its threshold (one run
+       outside CI at commit 67b72f1), for 16% less CPU time.
+     - The largest step stays 5 ns.
+   * - The track deck at reltol 1e-3 moved its booster stress margin from +1.63 to -1.58 mV at tt, because the peak
+       of the supply's ringing is caught at other instants, while its held outputs moved by 1.3 uV at most.
+     - The track deck stays at reltol 5e-4.
    * - A sign-off deck rerun by hand found other comparator thresholds than signoff's own run of the same deck,
        because signoff's runs read a .spiceinit that sets ngbehavior=hsa.
      - Reruns of a deck read the run folder's spice/.spiceinit.

@@ -199,6 +199,22 @@ The attempts, each on the stage's run deck:
    CPU-seconds side by side). Higher floors were tried and dropped: at 3e-13 a mismatch run decided 52 mV past a
    threshold, and at 1e-12 residues moved by up to 0.24 mV. The startup and track benches keep the default, because
    at 1e-12 a start-up conversion ended on another code and the track bench's stress margin moved by millivolts.
+7. Settings of the comparators, startup, stage and track decks, each dropped (single runs at commit 67b72f1, design
+   notes section 1.2), and runs shared between benches, withdrawn:
+
+   - The comparators deck with the time-step guard at chgtol 1e-13 took 975 CPU-seconds for all 24 runs (0.92
+     CPU-minutes a run in the table), but moved one bracket by 11 mV. At the default chgtol it took 1219, and brackets
+     moved by up to 2 mV.
+   - The startup deck at chgtol 1e-13 took 378 against 480 CPU-seconds over three corners, but decided another code
+     at 61% of VDD.
+   - A largest step of 10 ns in the stage deck took 279 against 331 CPU-seconds at ss_cold, but put a decision 106 mV
+     past its threshold.
+   - The track deck at reltol 1e-3 took 114 against 143 CPU-seconds at tt and kept its held outputs within 1.3 uV,
+     but its stress margin went from +1.63 to -1.58 mV, because the supply's ringing peak is caught at other instants.
+   - abstol 1e-10 on a 7-conversion cut of the stage saved nothing.
+   - The track, model and model_check benches ran one shared run of the track and amp_dc decks at each corner (commit
+     c41a253), 321 CPU-seconds at tt for the three benches against 734. This was withdrawn, because each run of a
+     bench must simulate what it prints.
 
 ## 6 Documents
 
