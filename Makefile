@@ -6,7 +6,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CORNER  ?= tt
 
-.PHONY: setup stage test signoff bench gmid switches layout plots dec dec-flow crossings pending clean
+.PHONY: setup stage sine test signoff bench gmid switches layout plots dec dec-flow crossings pending clean
 
 # fresh machine
 setup:
@@ -22,6 +22,12 @@ test:
 
 signoff:
 	$(SIGNOFF) run $(CONFIG)
+
+# the whole stage on a -1 dBFS sine, CYCLES periods in 32 conversions
+CYCLES ?= 15
+sine:
+	$(SIGNOFF) sim benches/crossings.toml sine --corner $(CORNER) --at cycles=$(CYCLES) --samples 0
+	$(PYTHON) -m crossboost.sine --table build/signoff/crossings.sim.sine/spec/sine/$(CORNER)_cycles_$(CYCLES).0
 
 # one bench at one corner, e.g. make bench BENCH=amp_dc CORNER=ss_cold
 bench:
@@ -55,17 +61,18 @@ dec-flow:
 # ------------------------------------------------------------------------------
 # Each bench runs once a crossing, JOBS at a time, and every run keeps its log,
 # CPU time and record in build/crossings/BENCH/CORNER. STAGE_CROSSINGS can
-# narrow the stage's corners, because one stage run costs about 9 CPU-minutes.
+# narrow the corners of the stage and sine benches, because one stage run costs
+# about 9 CPU-minutes and the sine bench runs twice (near 1 MHz and Nyquist).
 CROSS_CONFIG    := benches/crossings.toml
 CROSSINGS       ?= ss_hot_low ff_hot_low ff_cold_high sf_cold sf_hot fs_cold fs_hot ss_cold_rclow ff_hot_rchigh
 STAGE_CROSSINGS ?= $(CROSSINGS)
-BENCHES         ?= stage amp_dc amp_loop noise comparators track
+BENCHES         ?= stage sine amp_dc amp_loop noise comparators track
 JOBS            ?= 2
 
 crossings:
 	@commit=$$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no | grep -q . && echo -dirty); \
 	for bench in $(BENCHES); do \
-	  corners="$(CROSSINGS)"; [ $$bench = stage ] && corners="$(STAGE_CROSSINGS)"; \
+	  corners="$(CROSSINGS)"; case $$bench in stage|sine) corners="$(STAGE_CROSSINGS)";; esac; \
 	  for corner in $$corners; do echo $$bench $$corner; done; \
 	done | xargs -r -P $(JOBS) -n 2 sh -c ' \
 	  dir=build/crossings/$$0/$$1; rm -rf $$dir; mkdir -p $$dir; \
@@ -75,6 +82,7 @@ crossings:
 	  printf "bench   = %s\ncorner  = %s\ncommand = %s\ncommit  = %s\nexit    = %s\n" \
 	    $$0 $$1 "$$command" '"$$commit"' $$status > $$dir/run.txt'
 	$(PYTHON) -m crossboost.crossings --config $(CROSS_CONFIG) --limits signoff/stage1.limits.toml --limits signoff/stage1.toml \
+	  --limits $(CROSS_CONFIG) \
 	  --output doc/crossings.rst build/crossings
 
 pending:
