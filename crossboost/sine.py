@@ -4,7 +4,8 @@
 """Residue error of the sine bench, with one offset and one sampling delay fitted.
 
 Run as a post script of the sine bench: reads sine_samples.txt in $SIGNOFF_DIR and prints
-residue_err_mv, delay_ns, offset_mv and max_residue_mv; with --table FOLDER, each point too.
+residue_err_mv, delay_ns, offset_mv, wrong_bit_mv and max_residue_mv; with --table FOLDER, each
+point too.
 Vin is the source's sine at each conversion's sampling instant (P1E's fall) plus the fitted delay.
 """
 
@@ -13,7 +14,7 @@ import os
 import sys
 from pathlib import Path
 
-from crossboost import samples
+from crossboost import residue, samples
 
 POINTS = 32
 SETTLING = 10
@@ -61,6 +62,11 @@ def read(path):
 def source(row, delay):
     """The source's differential sine at the row's sampling instant plus delay, V."""
     return row["amplitude"] * math.sin(2 * math.pi * row["frequency"] * (row["instant"] + delay))
+
+
+def taken(row, delay):
+    """The row with Vin at its sampling instant plus delay, as the staircase's rows carry it."""
+    return {**row, "vin": source(row, delay)}
 
 
 def errors(rows, delay):
@@ -129,6 +135,7 @@ def measure(rows):
         "residue_err_mv": 1e3 * max(abs(value - offset) for value in values),
         "delay_ns": 1e9 * delay,
         "offset_mv": 1e3 * offset,
+        "wrong_bit_mv": 1e3 * max(max(residue.past_thresholds(taken(row, delay))) for row in points),
         "max_residue_mv": 1e3 * max(abs(row["vout"]) for row in points),
     }
 

@@ -41,6 +41,16 @@ def test_delay_is_found_and_leaves_no_error(delay):
     assert figures["residue_err_mv"] == pytest.approx(0, abs=1e-4)
 
 
+def test_wrong_decision_is_measured_from_the_fitted_input():
+    rows = record(-2e-9)
+    point = next(row for row in rows[-32:] if 0.1 < sine.source(row, -2e-9) < 0.2)
+    point["t3"] = 0
+    point["vout"] += VREF
+    figures = sine.measure(rows)
+    assert figures["wrong_bit_mv"] == pytest.approx(1e3 * (sine.source(point, -2e-9) - VREF / 8), abs=0.5)
+    assert sine.measure(record(-2e-9))["wrong_bit_mv"] == 0
+
+
 def test_offset_is_removed_and_a_point_error_stays():
     rows = record(-1.9e-9)
     for row in rows:
