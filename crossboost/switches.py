@@ -5,8 +5,9 @@
 
     python3 -m crossboost.switches [--plot doc/switch_ron.png] [--step 0.01]
 
-Each gate is an nfet_01v8_lvt beside a pfet_01v8, both L = 0.15 um, swept from 0.3 to 1.2 V
-at ss_cold and ff_hot. Ron C uses the capacitance that the gate charges.
+Each gate is an nfet_01v8_lvt beside a pfet_01v8 at L = 0.15 um, or beside a pfet_01v8_lvt at
+0.35 um for the summing node, swept from 0.3 to 1.2 V at ss_cold and ff_hot. Ron C uses the
+capacitance that the gate charges.
 """
 
 import argparse
@@ -34,12 +35,14 @@ class Switch:
     low: float        # V, range of levels the gate passes
     high: float
     limit_ns: float   # largest Ron C allowed
+    pmos: str = "sky130_fd_pr__pfet_01v8"
+    lp: float = 0.15  # um
 
 
 # Units are 283 fF at the high-capacitance corner; 20 fF more covers the bottom-plate
 # parasitic and the junctions of the gates on it. The summing node carries four units
-# and the amplifier's input, and passes VCMI, which the bias block holds at 1.03 V at
-# ss_cold. The input gates are bootstrapped NMOS, whose delay against level the track
+# and the amplifier's input, and passes VCMI, which the bias block holds between 0.90 V
+# (ff_hot) and 1.07 V (ss_cold), 0.975 V at ss_cold with low resistors. The input gates are bootstrapped NMOS, whose delay against level the track
 # bench measures, so they are not swept here.
 UNIT_PF = 0.30
 SWITCHES = (
@@ -47,7 +50,7 @@ SWITCHES = (
     Switch("dac_vrefp",  4,  40, UNIT_PF, 1.05, 1.05, 2.0),
     Switch("dac_vcm",   16,   8, UNIT_PF, 0.80, 0.80, 2.0),
     Switch("dac_vrefn", 16,   4, UNIT_PF, 0.55, 0.55, 2.0),
-    Switch("summing",   10,  80, 1.20,    1.00, 1.05, 5.0),
+    Switch("summing",   10,  20, 1.20,    0.90, 1.10, 5.0, "sky130_fd_pr__pfet_01v8_lvt", 0.35),
 )
 
 
@@ -93,7 +96,7 @@ def deck(corner, switches=SWITCHES, step=0.01):
             f"XN{index} a vdd b{index} 0 sky130_fd_pr__nfet_01v8_lvt w={switch.wn:g} l=0.15 "
             f"ad={0.29 * switch.wn:.4g} as={0.29 * switch.wn:.4g} "
             f"pd={2 * (switch.wn + 0.29):.4g} ps={2 * (switch.wn + 0.29):.4g}",
-            f"XP{index} a 0 b{index} vdd sky130_fd_pr__pfet_01v8 w={switch.wp:g} l=0.15 "
+            f"XP{index} a 0 b{index} vdd {switch.pmos} w={switch.wp:g} l={switch.lp:g} "
             f"ad={0.29 * switch.wp:.4g} as={0.29 * switch.wp:.4g} "
             f"pd={2 * (switch.wp + 0.29):.4g} ps={2 * (switch.wp + 0.29):.4g}",
         ]
@@ -215,7 +218,7 @@ def plot(results, path=PLOT, switches=SWITCHES):
     for axis, (corner, (levels, columns)) in zip(axes, results.items()):
         for switch in switches:
             ron_c = [value * switch.cap_pf * 1e-3 for value in columns[switch.name]]
-            line, = axis.semilogy(levels, ron_c, linewidth=0.8, label=f"{switch.name} {switch.wn:g}/{switch.wp:g}")
+            line, = axis.semilogy(levels, ron_c, linewidth=0.8, label=f"{switch.name} {switch.wn:g}/{switch.wp:g}{' lvt' if 'lvt' in switch.pmos else ''}")
             used = [(level, value) for level, value in zip(levels, ron_c)
                     if switch.low - 0.005 <= level <= switch.high + 0.005]
             axis.semilogy([level for level, _ in used], [value for _, value in used], "o-" if len(used) < 3 else "-",

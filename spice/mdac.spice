@@ -38,12 +38,15 @@ XIN3  VINN GATEN   BN3  VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.
 XBP   VDD VSS VINP GATEP P1 P1B mdac_boost
 XBN   VDD VSS VINN GATEN P1 P1B mdac_boost
 
-* Summing-node gates pass VCMI, 1.03 V at ss_cold, where only the PMOS
-* conducts: 4.0 kohm at 1.0 V, 4.8 ns into 1.2 pF (5 ns allowed). They are kept
-* no larger, because their channel charge splits by the input gates'
-* level-dependent resistance and shows as gain error.
-XSP   SUMP VCMI P1E  P1EB VDD VSS mdac_gate wn=10 wp=80
-XSN   SUMN VCMI P1E  P1EB VDD VSS mdac_gate wn=10 wp=80
+* Summing-node gates pass VCMI, 0.90 to 1.07 V over the corners and 0.975 V
+* at ss_cold with low resistors, where a plain PMOS and the NMOS both sit near
+* threshold and the top plates would track a moving input through several
+* kohm that change with its slope. The lvt PMOS keeps 0.5 to 1.2 kohm from
+* 0.85 to 1.1 V at ss_cold, 1.4 ns into 1.2 pF. A wider one adds channel charge
+* that splits by the input's level: 40 um raised the staircase's error at tt
+* from 0.84 to 1.08 mV.
+XSP   SUMP VCMI P1E  P1EB VDD VSS mdac_sum_gate
+XSN   SUMN VCMI P1E  P1EB VDD VSS mdac_sum_gate
 
 * ------------------------------------------------------------------------------
 * Hold
@@ -163,6 +166,12 @@ CONB  ONB  VSS 2f
 XN    A    ON   B    VSS sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
 XP    A    ONB  B    VDD sky130_fd_pr__pfet_01v8     w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
 .ends mdac_gate
+
+* Summing-node gate. pfet_01v8_lvt has no model under L = 0.35 um.
+.subckt mdac_sum_gate A B ON ONB VDD VSS
+XN    A    ON   B    VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9  as=2.9  pd=20.58 ps=20.58
+XP    A    ONB  B    VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58
+.ends mdac_sum_gate
 
 * ------------------------------------------------------------------------------
 * Wire loads
