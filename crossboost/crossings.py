@@ -276,7 +276,7 @@ def read_deck_figures(folder, corner, wanted):
     values = {}
     logs = sorted(Path(folder).glob("*/run.log")) + sorted(Path(folder).glob("*/post.log"))
     for log in logs:
-        where = log.parent.name.replace(f"{corner}_temp_", f"{corner} temp=")
+        where = run_setting(log.parent.name, corner)
         for line in log.read_text(errors="replace").splitlines():
             match = FIGURE_LINE.match(line)
             if not match or match.group(1) not in wanted:
@@ -329,9 +329,20 @@ def number(value):
     return f"{value:.4g}" if abs(value) < 1e4 else f"{value:.0f}"
 
 
-def temperature(where):
-    found = re.search(r"temp=(-?[\d.]+)", where)
-    return f"{found.group(1)} C" if found else ""
+def condition(where):
+    """The temperature or other setting of a run that a worst figure fell at: '125 C', 'cycles 15'."""
+    found = re.search(r"(\w+)=(-?[\d.]+)", where)
+    if not found:
+        return ""
+    key, value = found.group(1), number(float(found.group(2)))
+    return f"{value} C" if key == "temp" else f"{key} {value}"
+
+
+def run_setting(folder, corner):
+    """Where a run of one setting was made, from its folder's name: 'tt_temp_27' is 'tt temp=27'."""
+    setting = folder[len(corner) + 1:] if folder.startswith(corner + "_") else ""
+    key, _, value = setting.partition("_")
+    return f"{corner} {key}={value}" if key and value else folder
 
 
 def bound_text(figure):
@@ -359,7 +370,7 @@ def cell(figure, found):
         where, value = figure.worst(found)
         text = number(value)
         if len(found) > 1:
-            text += f" at {temperature(where)}"
+            text += f" at {condition(where)}"
         return text, not figure.met(value), not figure.stretch_met(value)
     least, greatest = min(value for _, value in found), max(value for _, value in found)
     if len(found) > 1:
@@ -447,8 +458,8 @@ def document(corners, rows, runs, drawn=()):
         "=========",
         "",
         "The sign-off corners tt, ss_cold and ff_hot move process, supply, temperature and the passives together. "
-        "The corners below take the combinations that those three leave out, and each block's shortest bench is run "
-        "once at each, outside CI, by `make crossings`.",
+        "The corners below take the combinations that those three leave out, and each block's shortest bench, with the "
+        "whole stage on a sine, is run once at each, outside CI, by `make crossings`.",
         "",
     ]
     lines += corner_table(corners)
@@ -461,7 +472,8 @@ def document(corners, rows, runs, drawn=()):
         "corner and noise runs at 125 C, so for these the worst figure over the temperatures is given with the "
         "temperature where it fell. The comparators and the stage run at the corner's own temperature. Runs are "
         "nominal (no mismatch samples), so a row that the sign-off holds with mismatch is shown against the same "
-        "limit on its nominal figure.",
+        "limit on its nominal figure. The sine bench runs the whole stage on a sine 1 dB below full scale of 7 and of "
+        "15 cycles in 32 conversions (1.09 and 2.34 MHz), and its worst figure is given with its cycle count.",
         "",
         (f"Every figure comes from runs at commit {commits[0]}, which signoff labels " if len(commits) == 1 else
          f"The figures come from runs at commits {' and '.join(commits)}, each named in its row, which signoff labels ")

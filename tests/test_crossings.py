@@ -226,3 +226,20 @@ def test_latched_stage_counts_as_full_cancellation(tmp_path):
     make_run(tmp_path / "runs", "amp_dc", "sf_cold", values)
     _, text = write(tmp_path)
     assert result_of(text, "sf_cold")[2] == "1 at -40 C"
+
+
+@pytest.mark.parametrize("first, second", [(0.6, 0.9), (0.9, 0.6)])
+def test_sine_error_is_the_worst_of_its_cycle_counts(tmp_path, first, second):
+    values = [("sine", "ss_cold_rclow cycles=7.0", first), ("sine", "ss_cold_rclow cycles=15.0", second)]
+    deck = {"ss_cold_rclow_cycles_7.0": "delay_ns = -0.7\n", "ss_cold_rclow_cycles_15.0": "delay_ns = -1.1\n"}
+    make_run(tmp_path / "runs", "sine", "ss_cold_rclow", values, deck=deck)
+    _, text = write(tmp_path)
+    cells = result_of(text, "ss_cold_rclow")
+    assert cells[0] == ("0.9 at cycles 15" if second > first else "0.9 at cycles 7")
+    assert cells[-3] == "met"
+
+
+def test_deck_figure_keeps_its_setting(tmp_path):
+    assert crossings.run_setting("ss_cold_rclow_cycles_15.0", "ss_cold_rclow") == "ss_cold_rclow cycles=15.0"
+    assert crossings.run_setting("tt_temp_-40", "tt") == "tt temp=-40"
+    assert crossings.run_setting("sf_cold", "sf_cold") == "sf_cold"

@@ -45,3 +45,10 @@ max     = 45
 unit    = "mV"
 corners = ["tt", "ss_cold", "ff_hot"]
 samples = 8
+
+[[spec]]
+name   = "sine"
+figure = "sine.residue_err_mv"
+max    = 3
+unit   = "mV"
+at     = {cycles = [7, 15]}
