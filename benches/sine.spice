@@ -7,12 +7,11 @@ sine: whole stage on a sampled sine
 .include $ROOT/spice/stage1.spice
 .csparam vdd_control = {vdd}
 
-* Looser than the configuration's 1e-4, which would double the run time (the
-* comparison on the whole staircase is in the design notes). The latches'
-* regeneration and the sampling edges are kept in short steps by the guard
-* below, so the charge floor of the truncation error control can rise to 1e-13
-* for every other node (design notes, section 1.2).
-.options reltol=1e-3 chgtol=1e-13 klu
+* reltol as in the stage deck. The charge floor stays at ngspice's 1e-14: at
+* the stage deck's 1e-13 a latch was stepped over and a decision at ss_cold
+* lay 116 mV past its threshold, where the default put every decision within
+* 8 mV (design notes, section 1.2).
+.options reltol=1e-3 klu
 
 * ------------------------------------------------------------------------------
 * Supplies, references and bias
