@@ -25,7 +25,7 @@ FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 EXTRA_FIGURES = {
     "stage":       {"code_errors": "points", "max_residue_mv": "mV", "vref_mv": "mV"},
     "comparators": {"vref_mv": "mV"},
-    "sine":        {"delay_ns": "ns", "max_residue_mv": "mV"},
+    "sine":        {"delay_ns": "ns", "wrong_bit_mv": "mV", "max_residue_mv": "mV"},
 }
 
 

@@ -8,9 +8,7 @@ residue_err_mv, code_errors, wrong_bit_mv, vref_mv and max_residue_mv; with --ta
 each point too.
 """
 
-import os
 import sys
-from pathlib import Path
 
 from crossboost import samples
 
@@ -75,21 +73,7 @@ def table(rows):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    show = "--table" in argv
-    argv = [word for word in argv if word != "--table"]
-    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        rows = samples.read(folder / "stage_samples.txt")
-        figures = measure(rows)
-    except samples.SampleError as error:
-        print(f"residue: {error}", file=sys.stderr)
-        return 1
-    if show:
-        print(table(rows))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return samples.post_main("residue", "stage_samples.txt", samples.read, measure, table, argv)
 
 
 if __name__ == "__main__":

@@ -3,6 +3,8 @@
 # ==============================================================================
 """Tables that the stage and start-up benches write with wrdata, one row per conversion."""
 
+import os
+import sys
 from pathlib import Path
 
 from crossboost import ngspice
@@ -42,3 +44,23 @@ def read(path, columns=COLUMNS):
 def code(row):
     """The stage's decision D = (ones in the thermometer code) - 3."""
     return int(sum(row[f"t{k}"] for k in range(6))) - 3
+
+
+def post_main(name, file_name, read_rows, measure, table, argv=None):
+    """A bench's post script: reads file_name in FOLDER or $SIGNOFF_DIR, prints its figures as
+    'name = value', and with --table each point first; returns 1 on a missing or garbled table."""
+    argv = sys.argv[1:] if argv is None else argv
+    show = "--table" in argv
+    argv = [word for word in argv if word != "--table"]
+    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        rows = read_rows(folder / file_name)
+        figures = measure(rows)
+    except SampleError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    if show:
+        print(table(rows))
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
+    return 0

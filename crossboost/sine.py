@@ -10,9 +10,7 @@ Vin is the source's sine at each conversion's sampling instant (P1E's fall) plus
 """
 
 import math
-import os
 import sys
-from pathlib import Path
 
 from crossboost import residue, samples
 
@@ -154,21 +152,7 @@ def table(rows):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    show = "--table" in argv
-    argv = [word for word in argv if word != "--table"]
-    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        rows = read(folder / "sine_samples.txt")
-        figures = measure(rows)
-    except samples.SampleError as error:
-        print(f"sine: {error}", file=sys.stderr)
-        return 1
-    if show:
-        print(table(rows))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return samples.post_main("sine", "sine_samples.txt", read, measure, table, argv)
 
 
 if __name__ == "__main__":

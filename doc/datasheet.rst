@@ -576,6 +576,53 @@ transistors, two points inside each end of every code's segment 25 mV from the t
 on the same inputs, codes and Vref. The residues agree within 0.101 mV (tt), 0.030 mV (ss_cold) and 0.041 mV
 (ff_hot), without any offset removed.
 
+6.3 Residue error on a sine
+---------------------------
+
+The staircase holds each level through the sampling phase, so a sampling instant that moves with the input's slope
+does not show in it. The sine bench drives the whole stage with a differential sine 1 dB below the nominal full scale
+of +-0.5 V, of 7 or 15 cycles in 32 conversions (1.09 and 2.34 MHz at 5 MS/s), through the same source impedances and
+loads as the stage bench. Ten conversions settle the stage and the next 32 are read 1 ns before CLK rises. Vin is the
+source's sine at each conversion's sampling instant, where P1E falls, plus one constant delay, which is fitted with
+one offset by least squares. The residue error is the largest of abs(out - (4 Vin - D Vref) - offset) over the 32
+conversions, with D the stage's own code and Vref at the pins. The following table gives the figures of `signoff sim
+benches/crossings.toml sine` on commit 62f5dfe (nominal, extracted core). The bench runs outside CI, and its row in
+the crossings configuration (sine_residue) allows 3 mV.
+
+.. list-table:: Residue error on a -1 dBFS sine, sine bench, commit 62f5dfe
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - tt
+     - ss_cold
+     - ff_hot
+     - ss_cold_rclow
+   * - Residue error at 1.09 MHz
+     - 0.47 mV
+     - 0.51 mV
+     - 0.68 mV
+     - 0.66 mV
+   * - Residue error at 2.34 MHz
+     - 0.42 mV
+     - 0.72 mV
+     - 0.65 mV
+     - 0.87 mV
+   * - Fitted sampling delay
+     - -0.64 ns
+     - -0.99 ns
+     - -0.44 ns
+     - -1.08 ns
+   * - Farthest decision past its threshold, 2.34 MHz
+     - 1.9 mV
+     - 12.5 mV
+     - 1.0 mV
+     - 11.8 mV
+
+ss_cold_rclow is ss devices with low resistors and low capacitors at 1.62 V and -40 C, the crossing where the bias
+block sets VCMI lowest at the cold end (0.98 V, track bench at that crossing). A negative delay means that the stage samples the sine before
+P1E falls through half the supply.
+
 7 Amplifier gain with and without the cross-coupled pair
 ========================================================
 

@@ -174,6 +174,13 @@ The following failures were met in the benches and in ngspice.
    * - The startup deck at chgtol 1e-13 decided another code in the conversion that samples at 61% of VDD at tt,
        with cycles_to_settle 2, 1 and 2 as before.
      - The startup deck keeps the default chgtol.
+   * - The sine bench at the stage deck's chgtol of 1e-13 put a decision at ss_cold near Nyquist 116 mV past its
+       threshold (Vin = -71 mV decided D = -2, commit 85c5efa), and after the summing-gate change another 84 mV past
+       (Vin = +22 mV decided D = -1, commit eca80e8). In both the comparator had decided the other way in the
+       conversion before, and a latch was stepped over.
+     - The sine bench keeps ngspice's default chgtol of 1e-14. The run of commit 85c5efa at ss_cold then put every
+       decision within 8.1 mV of its threshold, and its residue error read 1.34 mV against 1.58 mV, at 327 against
+       182 CPU-seconds. The stage deck keeps 1e-13, whose stage_decisions rows hold on the staircase.
    * - A largest step of 10 ns in the stage deck let a decision at ss_cold fall 106 mV past its threshold (one run
        outside CI at commit 67b72f1), for 16% less CPU time.
      - The largest step stays 5 ns.
@@ -242,9 +249,27 @@ The following failures were met on the MDAC, the clock generator and the stage t
      - The delays do not use it.
    * - With an ideal amplifier at tt a 20/20 um summing gate gave 0.34 mV of gain error, because its channel charge
        splits by the level-dependent Ron of the input gates.
-     - The summing gate is kept at its 5 ns minimum and the input gates were enlarged to 80/160 um.
+     - The summing gate is kept small. Its channel charge still sets its width (see the lvt PMOS below), while the
+       input gates are now bootstrapped and barely move with level.
    * - VCMI is 1.03 to 1.07 V at ss_cold, inside the transmission gate's weak region.
-     - The summing gate is PMOS-heavy at 10/80 um, 4.8 ns at 1.0 V.
+     - The summing gate was made PMOS-heavy at 10/80 um, 4.8 ns at 1.0 V. That did not hold at ss_cold with low
+       resistors (below).
+   * - A sine 1 dB below full scale of 15 cycles in 32 conversions (2.34 MHz) left 12.75 mV of residue error at
+       ss_cold with low resistors and capacitors, and 7 cycles (1.09 MHz) 2.67 mV (sine bench on the circuit of commit
+       85c5efa), against 0.44, 1.58 and 0.71 mV near Nyquist at tt, ss_cold and ff_hot (1.34 mV at ss_cold at the
+       default chgtol that the bench now keeps, the others at the stage deck's 1e-13). The bias block sets VCMI at about 0.975 V
+       there, where the summing gate's NMOS has 0.65 V of gate drive and its pfet_01v8 0.975 V, both near threshold.
+       The gate measured 3.3 to 12.6 kohm over 0.85 to 1.0 V at ss, 1.62 V and -40 C, so the top plates tracked the
+       moving input through a resistance that changed with their own level, and with the size and sign of the
+       tracking current. The sampled charge then carried an error that no constant delay removes (the fitted delay
+       was -7.8 ns, against -0.6 ns at tt). The staircase holds each level through p1 and never showed it.
+     - The summing gate's PMOS is a pfet_01v8_lvt of 20/0.35 um, 0.5 to 1.2 kohm from 0.85 to 1.1 V at ss_cold, with
+       less gate area than the 80/0.15 um PMOS, so P1EB's load fell. A 40/0.35 um PMOS was tried first and gave
+       0.71 mV at the crossing, but its channel charge raised the staircase's error at tt from 0.85 to 1.08 mV and
+       the sine's from 0.44 to 0.66 mV (runs at the stage deck's chgtol of 1e-13). At 20 um the sine bench gives 0.87
+       and 0.66 mV at the crossing near Nyquist and near 1 MHz, and 0.42 to 0.72 mV at tt, ss_cold and ff_hot
+       (commit 62f5dfe), and the staircase 0.84, 0.73 and 1.08 mV at tt, ss_cold and ff_hot (commit eca80e8), all
+       nominal with the core extracted.
    * - The input gate's Ron C varies by 1.07 ns over 0.55 to 1.05 V at ss_cold, against about 0.5 ns wanted for a 1 MHz
        sine. The gate's own junction capacitance sets a floor near 0.7 ns at any width.
      - Bootstrapped input gates, one booster a side for four 4/0.15 um lvt NMOS. The track bench finds a spread of

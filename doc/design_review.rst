@@ -272,3 +272,9 @@ listed as open has not been made yet, and the item stands in the pending list of
      - dec_sim on commit e82798e: valid_errors 0 and unknown_outputs 0 at 54 instants over two releases, failures 0
        of 1,200. The planted valid bugs in tests/cases give valid_errors above 0 (tests/test_decsim.py). dec_flow on the
        same commit: 0 violations, setup slack 3.654 ns, hold slack 0.135 ns.
+   * - E17
+     - A -1 dBFS sine near Nyquist left 12.7 mV residue error at ss_cold_rclow, where VCMI put both summing-gate
+       devices near threshold.
+     - costs residue_error
+     - Summing-gate PMOS on pfet_01v8_lvt, 20/0.35 um.
+     - sine bench, commit 62f5dfe: 0.87 mV.

@@ -104,8 +104,11 @@ make stage test
 
 `make layout` draws the core into build/gds/core.gds and redraws doc/core_layout.png. `make bench BENCH=amp_dc
 CORNER=ss_cold` runs one bench at one corner, `make gmid` sweeps the gm/ID tables into build/gmid, and `make switches`
-sweeps the transmission gates' Ron against level (doc/switch_ron.png). `make crossings` runs each block's shortest bench
-at the corners that the specification's ranges allow beyond the sign-off's three, and writes doc/crossings.rst.
+sweeps the transmission gates' Ron against level (doc/switch_ron.png). `make sine CORNER=ss_cold_rclow CYCLES=15` runs
+the whole stage on a sine 1 dB below full scale of CYCLES periods in 32 conversions (15 near Nyquist, 7 near 1 MHz) at
+any corner of benches/crossings.toml, and prints each conversion with the residue error after one offset and one
+sampling delay are fitted. `make crossings` runs each block's shortest bench, and the sine bench, at the corners that
+the specification's ranges allow beyond the sign-off's three, and writes doc/crossings.rst.
 
 `make bench BENCH=model` runs the block benches and the pipeline model at one corner, and `make bench
 BENCH=model_check` the 14-point staircase on transistors against the model. `make dec` runs the error correction's
