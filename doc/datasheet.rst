@@ -206,7 +206,7 @@ strobe by about 0.2 ns at tt on a 6-conversion cut. No run made for this datashe
      - 3.0
 
 The sampling instant of the input path is given in the following table, from the track bench in the CI run of commit
-48b7bd8 (configuration stage1, nominal, extracted core). The skew is positive where the comparators sample
+84e507a (configuration stage1, nominal, extracted core). The skew is positive where the comparators sample
 after the MDAC.
 
 .. list-table:: Sampling instant, track bench
@@ -218,18 +218,17 @@ after the MDAC.
      - ss_cold
      - ff_hot
    * - Spread of the MDAC's input track delay over 0.55 to 1.05 V, ns
-     - 0.004
-     - 0.051
      - 0.003
+     - 0.002
+     - 0.002
    * - Comparators' sampling skew against the MDAC, ns
      - 0.31
-     - -2.17
-     - 0.17
+     - -3.05
+     - 0.19
 
-At ss_cold the skew moves with the input level by 2.81 ns, because the comparators' input gates are weakest near 0.9 V.
+At ss_cold the skew moves with the input level by 2.84 ns, because the comparators' input gates are weakest near 0.9 V.
 In the same bench every gate-source and gate-drain voltage of the input boosters stays within the supply pin's own
-peak at tt and ss_cold (1.63 and 0.79 mV to spare), and passes it by 0.60 mV at ff_hot, an open item of the sign-off's
-pending list.
+peak, with 1.77, 0.89 and 2.57 mV to spare at tt, ss_cold and ff_hot.
 
 6 Results over corners and mismatch
 ===================================
@@ -237,11 +236,11 @@ pending list.
 The following table gives every row of the specification and of the project's own sign-off rows, with the worst figure
 at each corner and the worst overall. Gains and margins are the least over the three temperatures, errors the largest
 over the mismatch samples where the row has them. Unless the Source column says otherwise, the figures come from the
-CI run of commit 48b7bd8 on a fresh clone pinned to two cores (configuration stage1, `signoff run
-signoff/stage1.toml`), which ended SIGNOFF PASS. "Extracted core" means the core's netlist extracted from its layout
+CI run of commit 84e507a on a fresh clone on eight cores (configuration stage1, `signoff run signoff/stage1.toml`),
+which ended SIGNOFF PASS. "Extracted core" means the core's netlist extracted from its layout
 inside an otherwise schematic bench.
 
-.. list-table:: Results, CI run of commit 48b7bd8, configuration stage1
+.. list-table:: Results, CI run of commit 84e507a, configuration stage1
    :header-rows: 1
    :widths: 22 12 10 10 10 18 18
 
@@ -275,38 +274,38 @@ inside an otherwise schematic bench.
      - schematic
    * - phase_margin, least of 0 and +-0.4 V residue
      - >= 55 deg
-     - 77.9 deg
-     - 78.5 deg
-     - 76.1 deg
-     - 76.1 deg, ff_hot at 125 C
+     - 77.6 deg
+     - 78.4 deg
+     - 75.7 deg
+     - 75.7 deg, ff_hot at 125 C
      - extracted core
    * - cm_phase_margin
      - >= 45 deg
-     - 92.6 deg
-     - 94.0 deg
-     - 90.7 deg
-     - 90.7 deg, ff_hot at 125 C
+     - 92.3 deg
+     - 93.8 deg
+     - 90.2 deg
+     - 90.2 deg, ff_hot at 125 C
      - extracted core
    * - function_tt, residue error at typical
      - <= 3 mV
-     - 0.851 mV
+     - 0.839 mV
      -
      -
-     - 0.851 mV, tt
+     - 0.839 mV, tt
      - extracted core
    * - function_corners, residue error
      - <= 3 mV
-     - 0.851 mV
-     - 0.790 mV
-     - 1.212 mV
-     - 1.212 mV, ff_hot
+     - 0.839 mV
+     - 0.732 mV
+     - 1.078 mV
+     - 1.078 mV, ff_hot
      - extracted core
    * - residue_error, 4 mismatch samples a corner
      - <= 3 mV
-     - 1.082 mV
-     - 1.448 mV
-     - 2.039 mV
-     - 2.039 mV, ff_hot sample 2
+     - 1.110 mV
+     - 1.418 mV
+     - 1.881 mV
+     - 1.881 mV, ff_hot sample 3
      - extracted core
    * - power, at 5 MS/s from every supply and reference
      - <= 5 mW
@@ -318,9 +317,9 @@ inside an otherwise schematic bench.
    * - startup, conversions to settle after power-up
      - <= 10 cycles
      - 2
-     - 1
      - 2
-     - 2, tt
+     - 2
+     - 2, every corner
      - extracted core
    * - comparator_threshold, 8 mismatch samples a corner
      - <= 45 mV
@@ -331,10 +330,10 @@ inside an otherwise schematic bench.
      - schematic
    * - input_noise, at 125 C
      - <= 250 uV
-     - 191.7 uV
-     - 181.8 uV
-     - 204.3 uV
-     - 204.3 uV, ff_hot at 125 C
+     - 191.0 uV
+     - 181.1 uV
+     - 203.7 uV
+     - 203.7 uV, ff_hot at 125 C
      - extracted core, .noise plus kT/C
    * - stage_decisions, farthest decision past its threshold
      - <= 45 mV
@@ -346,51 +345,51 @@ inside an otherwise schematic bench.
    * - stage_decisions_mismatch, 4 mismatch samples a corner
      - <= 45 mV
      - 0.0 mV
-     - 14.9 mV
-     - 14.9 mV
-     - 14.9 mV, ss_cold sample 4
+     - 13.1 mV
+     - 0.0 mV
+     - 13.1 mV, ss_cold sample 1
      - extracted core
    * - track_spread, input track delay over 0.55 to 1.05 V
      - <= 0.2 ns
-     - 0.004 ns
-     - 0.051 ns
      - 0.003 ns
-     - 0.051 ns, ss_cold
+     - 0.002 ns
+     - 0.002 ns
+     - 0.003 ns, tt
      - extracted core
    * - sndr, -1 dBFS sine
      - >= 52.5 dB
      - 54.47 dB
-     - 54.48 dB
-     - 54.17 dB
-     - 54.17 dB, ff_hot
+     - 54.44 dB
+     - 54.21 dB
+     - 54.21 dB, ff_hot
      - model
    * - sndr_stretch
      - >= 54 dB (stretch)
      - 54.47 dB
-     - 54.48 dB
-     - 54.17 dB
-     - 54.17 dB, ff_hot
+     - 54.44 dB
+     - 54.21 dB
+     - 54.21 dB, ff_hot
      - model
    * - dnl, largest magnitude
      - none (stretch)
-     - 0.151 LSB
-     - 0.128 LSB
-     - 0.159 LSB
-     - 0.159 LSB, ff_hot
+     - 0.146 LSB
+     - 0.127 LSB
+     - 0.130 LSB
+     - 0.146 LSB, tt
      - model
    * - inl, largest magnitude
      - none (stretch)
+     - 0.194 LSB
+     - 0.193 LSB
      - 0.191 LSB
-     - 0.196 LSB
-     - 0.208 LSB
-     - 0.208 LSB, ff_hot
+     - 0.194 LSB, tt
      - model
    * - model_agreement, model against transistor residues
      - <= 1 mV
-     - 0.101 mV
-     - 0.030 mV
-     - 0.041 mV
-     - 0.101 mV, tt
+     - 0.125 mV
+     - 0.133 mV
+     - 0.166 mV
+     - 0.166 mV, ff_hot
      - model and extracted core
    * - dec_function, failing vectors
      - <= 0
@@ -435,11 +434,11 @@ inside an otherwise schematic bench.
      - 0.135 ns, ff_n40C_1v95 library
      - stock flow
 
-In the same run the stage bench printed Vref at the pins of 498.4 to 498.7 mV and a largest residue of 466.1 mV
-(ff_hot). In one mismatch sample (ss_cold, sample 4) a stage decision lay 14.9 mV past its threshold, within the
-redundancy. At the nine crossing corners that the specification's ranges allow beyond these three, each block's
-shortest bench met every row, nominal and with the core extracted (Stage-one MDAC: benches at the crossing corners,
-section 1).
+In the same run the stage bench printed Vref at the pins of 498.4 to 498.7 mV and a largest residue of 465.9 mV
+(ff_hot) in its nominal runs. In one mismatch sample (ss_cold, sample 1) a stage decision lay 13.1 mV past its
+threshold, within the redundancy. At the nine crossing corners that the specification's ranges allow beyond these
+three, each block's shortest bench and the sine bench met every row, nominal and with the core extracted (Stage-one
+MDAC: benches at the crossing corners, section 2).
 
 6.1 Input-referred noise
 ------------------------
@@ -448,7 +447,7 @@ The noise bench holds the MDAC cell in its hold state with D = 0, with the core,
 runs .noise from 1 kHz to 10 GHz at 125 C. The output noise is referred to the input through the gain measured at the
 same operating point, and the sampled kT/C comes from the unit capacitors as simulated at the corner. The following
 table gives the split, each part referred to the input, from the noise bench and its post script in the CI run of
-commit 48b7bd8 (configuration stage1, extracted core).
+commit 84e507a (configuration stage1, extracted core).
 
 .. list-table:: Input-referred noise at 125 C
    :header-rows: 1
@@ -467,25 +466,25 @@ commit 48b7bd8 (configuration stage1, extracted core).
      - 1134 fF
      - 875 fF
    * - Amplifier and bias in the hold phase
-     - 159.4 uV
-     - 151.0 uV
-     - 170.0 uV
+     - 158.5 uV
+     - 150.1 uV
+     - 169.3 uV
    * - Switches of the MDAC and the next stage
-     - 18.8 uV
-     - 23.6 uV
-     - 16.8 uV
+     - 19.0 uV
+     - 23.8 uV
+     - 16.9 uV
    * - Source resistance of the pins
      - 0.06 uV
      - 0.05 uV
      - 0.07 uV
    * - Gain from the summing nodes' charge to the output, over the sampled capacitance
-     - 4.007
+     - 4.008
      - 4.006
      - 4.009
    * - Total, root sum square (input_noise)
-     - 191.7 uV
-     - 181.8 uV
-     - 204.3 uV
+     - 191.0 uV
+     - 181.1 uV
+     - 203.7 uV
 
 6.2 Pipeline model
 ------------------
@@ -533,7 +532,7 @@ corner.
 
 The following table gives the model's figures at each corner of the same CI run.
 
-.. list-table:: Model figures, CI run of commit 48b7bd8
+.. list-table:: Model figures, CI run of commit 84e507a
    :header-rows: 1
    :widths: 40 20 20 20
 
@@ -543,37 +542,37 @@ The following table gives the model's figures at each corner of the same CI run.
      - ff_hot
    * - SNDR near 1 MHz, dB
      - 54.47
-     - 54.48
-     - 54.17
+     - 54.44
+     - 54.21
    * - SNDR near 2.4 MHz, dB
      - 54.41
-     - 54.44
-     - 54.18
+     - 54.48
+     - 54.19
    * - SNDR near 1 MHz with an ideal stage-four flash, dB
-     - 54.49
-     - 54.51
-     - 54.17
+     - 54.47
+     - 54.48
+     - 54.22
    * - Largest DNL with noise, LSB
-     - 0.151
-     - 0.128
-     - 0.159
+     - 0.146
+     - 0.127
+     - 0.130
    * - Largest INL with noise, LSB
+     - 0.194
+     - 0.193
      - 0.191
-     - 0.196
-     - 0.208
    * - Largest DNL without noise, LSB
      - 0.139
-     - 0.122
-     - 0.148
+     - 0.123
+     - 0.130
    * - Largest INL without noise, LSB
      - 0.174
      - 0.181
-     - 0.196
+     - 0.179
 
 The ideal 9-bit quantiser gives 54.9 dB for the same record. The stage-four flash costs little because its comparator
 spread at a nominal corner is a few millivolts. model_check runs a 14-point staircase of the whole stage on
 transistors, two points inside each end of every code's segment 25 mV from the thresholds, and the noiseless model
-on the same inputs, codes and Vref. The residues agree within 0.101 mV (tt), 0.030 mV (ss_cold) and 0.041 mV
+on the same inputs, codes and Vref. The residues agree within 0.125 mV (tt), 0.133 mV (ss_cold) and 0.166 mV
 (ff_hot), without any offset removed.
 
 6.3 Residue error on a sine
@@ -620,21 +619,22 @@ the crossings configuration (sine_residue) allows 3 mV.
      - 11.8 mV
 
 ss_cold_rclow is ss devices with low resistors and low capacitors at 1.62 V and -40 C, the crossing where the bias
-block sets VCMI lowest at the cold end (0.98 V, track bench at that crossing). A negative delay means that the stage samples the sine before
-P1E falls through half the supply.
+block sets VCMI lowest at the cold end (0.98 V, track bench at that crossing). A negative delay means that the stage
+samples the sine before P1E falls through half the supply. At the other eight crossing corners the worst of the two
+frequencies lies between 0.46 and 0.70 mV (Stage-one MDAC: benches at the crossing corners, section 2.7).
 
 7 Amplifier gain with and without the cross-coupled pair
 ========================================================
 
 The least incremental differential gain over +-0.5 V of output is given in the following table for every corner and
 temperature, with the pair and with the pair removed. Each row keeps its corner's process, supply and passives and
-sets the temperature. The figures come from the amp_dc bench in the CI run of commit 48b7bd8 (configuration stage1),
-the same to the digits given as in the run of commit c45fbd4. The gain with the pair is that of the extracted core.
+sets the temperature. The figures come from the amp_dc bench in the CI run of commit 84e507a (configuration stage1),
+the same to the digits given as in the runs of commits c45fbd4 and 48b7bd8. The gain with the pair is that of the extracted core.
 The plain copy needs separate cascode gate ports that the drawn cell does not have, so its gain comes from the
 schematic, and the difference between the two columns also holds the difference between the two netlists. The cancelled share is 1 - 10^(-difference/20), the part of the first
 stage's output conductance that the pair cancels.
 
-.. list-table:: Least incremental gain, amp_dc bench, CI run of commit 48b7bd8
+.. list-table:: Least incremental gain, amp_dc bench, CI run of commit 84e507a
    :header-rows: 1
    :widths: 16 16 22 22 12 12
 
@@ -700,10 +700,10 @@ stage's output conductance that the pair cancels.
      - 0.60
 
 The pair adds 3.7 to 8.1 dB, least at ss_cold and 125 C. The drawn core alone, in its own configuration (core, CI run
-of commit 48b7bd8), gives 100.03, 102.81 and 94.50 dB at tt, ss_cold and ff_hot, the same figures as the stage
+of commit 84e507a), gives 100.03, 102.81 and 94.50 dB at tt, ss_cold and ff_hot, the same figures as the stage
 configuration's runs at 27, -40 and 125 C. The pair must never cancel the whole output conductance, or the first stage
 latches, and amp_dc then reads 0 dB. The largest share met at the crossing corners is 0.84 (ss, 1.62 V, low
-resistors, 125 C, `make crossings` on commit b867bcb, extracted core).
+resistors, 125 C, `make crossings` on commit 62f5dfe, extracted core).
 
 8 Curves
 ========
@@ -716,29 +716,29 @@ a sign-off run folder, and the run is named under each plot.
 
 The figure below shows the residue of the 32-point staircase against the input at the three corners, with the ideal
 4 Vin - D Vref, and the error left after one fitted offset. It comes from the nominal stage runs in the CI run of
-commit 48b7bd8 (configuration stage1, extracted core).
+commit 84e507a (configuration stage1, extracted core).
 
 .. figure:: residue_transfer.png
    :width: 600px
 
-   Residue and residue error, stage bench, CI run of commit 48b7bd8, extracted core
+   Residue and residue error, stage bench, CI run of commit 84e507a, extracted core
 
 At every corner the error rises within each code's segment and falls where the code changes, so it follows the
-residue itself. A straight-line fit of the error against the residue on the same sample tables gives 0.18%, 0.17% and
-0.25% of the residue at tt, ss_cold and ff_hot, and leaves at most 0.13 mV (ff_hot).
+residue itself. A straight-line fit of the error against the residue on the same sample tables gives 0.18%, 0.16% and
+0.23% of the residue at tt, ss_cold and ff_hot, and leaves at most 0.13 mV (ss_cold).
 
 8.2 Gain against output
 -----------------------
 
 The figure below shows the incremental gain against differential output at every corner and temperature, with the
 pair (extracted core) and without it (schematic), from the amp_dc bench's sweeps in the CI run of commit
-48b7bd8. The gain is flat within about 1 dB over +-0.5 V, because the pair is driven from the cascode nodes, which
+84e507a. The gain is flat within about 1 dB over +-0.5 V, because the pair is driven from the cascode nodes, which
 barely swing.
 
 .. figure:: amp_gain.png
    :width: 600px
 
-   Incremental gain against output, amp_dc bench, CI run of commit 48b7bd8
+   Incremental gain against output, amp_dc bench, CI run of commit 84e507a
 
 8.3 Model
 ---------
@@ -749,17 +749,17 @@ and INL from the code-density ramp, one figure a corner, from the model bench in
 .. figure:: model_tt.png
    :width: 600px
 
-   Pipeline model at tt, CI run of commit 48b7bd8
+   Pipeline model at tt, CI run of commit 84e507a
 
 .. figure:: model_ss_cold.png
    :width: 600px
 
-   Pipeline model at ss_cold, CI run of commit 48b7bd8
+   Pipeline model at ss_cold, CI run of commit 84e507a
 
 .. figure:: model_ff_hot.png
    :width: 600px
 
-   Pipeline model at ff_hot, CI run of commit 48b7bd8
+   Pipeline model at ff_hot, CI run of commit 84e507a
 
 9 Layout of the core
 ====================
@@ -774,10 +774,10 @@ the top cell. The GDS is built from the script and never committed.
 
    Drawn core, generated by layout/core.py (`make layout`) from the committed script
 
-The core's own checks are given in the following table, from the CI run of commit 48b7bd8 in configuration core
+The core's own checks are given in the following table, from the CI run of commit 84e507a in configuration core
 (`signoff run signoff/core.toml`, SIGNOFF PASS).
 
-.. list-table:: Drawn core, CI run of commit 48b7bd8, configuration core
+.. list-table:: Drawn core, CI run of commit 84e507a, configuration core
    :header-rows: 1
    :widths: 40 25 35
 

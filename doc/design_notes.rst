@@ -305,6 +305,11 @@ The following failures were met on the MDAC, the clock generator and the stage t
        The least margin of the supply pin's own peak over any gate-source or gate-drain voltage is +1.8, +1.7 and
        +0.5 mV at ss_cold, tt and ff_hot (track bench on the files of commit 441560d). The pin rings 9 to 14 mV
        above the corner's supply at the edges, and MK's gate sits on it.
+   * - After P1 and P1B came from single-device inverters, the boosters' gate-source and gate-drain voltages passed
+       the supply pin's own peak by 0.60 mV at ff_hot (track bench, CI of commit 311cf6c).
+     - No change was aimed at it. With the lvt summing gate, the only circuit change since, the same bench gives
+       +1.77, +0.89 and +2.57 mV to spare at tt, ss_cold and ff_hot (CI of commit 84e507a). The margin is a few
+       millivolts against the pin's ringing at the clock edges, so it moves with the loads on the clock lines.
    * - At reltol 2e-3 the track bench put G 11 mV below VSS as it was pulled down at ss_cold, against 4 mV at 1e-4, so
        the gate stress came out 9 mV worse than it is.
      - The track bench runs at reltol 5e-4, within 1 mV of 1e-4, at 4.2 CPU-minutes a run at ss_cold.

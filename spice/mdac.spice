@@ -38,13 +38,13 @@ XIN3  VINN GATEN   BN3  VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.
 XBP   VDD VSS VINP GATEP P1 P1B mdac_boost
 XBN   VDD VSS VINN GATEN P1 P1B mdac_boost
 
-* Summing-node gates pass VCMI, 0.90 to 1.07 V over the corners and 0.975 V
+* Summing-node gates pass VCMI, 0.90 to 1.07 V over the corners and 0.98 V
 * at ss_cold with low resistors, where a plain PMOS and the NMOS both sit near
 * threshold and the top plates would track a moving input through several
 * kohm that change with its slope. The lvt PMOS keeps 0.5 to 1.2 kohm from
 * 0.85 to 1.1 V at ss_cold, 1.4 ns into 1.2 pF. A wider one adds channel charge
 * that splits by the input's level: 40 um raised the staircase's error at tt
-* from 0.84 to 1.08 mV.
+* from 0.85 to 1.08 mV.
 XSP   SUMP VCMI P1E  P1EB VDD VSS mdac_sum_gate
 XSN   SUMN VCMI P1E  P1EB VDD VSS mdac_sum_gate
 

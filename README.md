@@ -33,7 +33,7 @@ correction that aligns and sums the four stage codes into 9 bits is rtl/dec.sv (
 ## 2 Results
 
 The table gives each row of the specification and of the project's own with its worst figure over corners,
-temperatures and mismatch samples, from the CI run of commit 48b7bd8 on a fresh clone pinned to two cores (`signoff run
+temperatures and mismatch samples, from the CI run of commit 84e507a on a fresh clone on eight cores (`signoff run
 signoff/stage1.toml` and `signoff run signoff/core.toml`, both SIGNOFF PASS). In every bench that instantiates the core
 (amplifier and CMFB) the core is its netlist extracted from the drawn layout, and the other blocks are schematics with
 estimated wire loads, so "extracted core" below means the extracted core inside an otherwise schematic bench, which is
@@ -46,24 +46,24 @@ alone. The last column names the configuration of the run.
 | dc_gain of the drawn core alone | >= 66 dB | 94.5 dB | ff_hot | extracted core | core |
 | dc_gain_stretch | >= 75 dB | 88.2 dB | ss_cold, 125 C | extracted core | stage1 |
 | dc_gain_without_pair | none | 84.5 to 97.5 dB | every corner | schematic | stage1 |
-| phase_margin (least of 0 and +-0.4 V residue) | >= 55 deg | 76.1 deg | ff_hot, 125 C | extracted core | stage1 |
-| cm_phase_margin | >= 45 deg | 90.7 deg | ff_hot, 125 C | extracted core | stage1 |
-| function_tt (residue error) | <= 3 mV | 0.851 mV | tt | extracted core | stage1 |
-| function_corners | <= 3 mV | 1.212 mV | ff_hot | extracted core | stage1 |
-| residue_error (4 mismatch samples a corner) | <= 3 mV | 2.039 mV | ff_hot, sample 2 | extracted core | stage1 |
+| phase_margin (least of 0 and +-0.4 V residue) | >= 55 deg | 75.7 deg | ff_hot, 125 C | extracted core | stage1 |
+| cm_phase_margin | >= 45 deg | 90.2 deg | ff_hot, 125 C | extracted core | stage1 |
+| function_tt (residue error) | <= 3 mV | 0.839 mV | tt | extracted core | stage1 |
+| function_corners | <= 3 mV | 1.078 mV | ff_hot | extracted core | stage1 |
+| residue_error (4 mismatch samples a corner) | <= 3 mV | 1.881 mV | ff_hot, sample 3 | extracted core | stage1 |
 | power | <= 5 mW | 1.229 mW | tt | extracted core | stage1 |
-| startup (settled at D = 2 within 20 mV of 4 Vin - D Vref) | <= 10 cycles | 2 cycles | tt and ff_hot (1 at ss_cold) | extracted core | stage1 |
+| startup (settled at D = 2 within 20 mV of 4 Vin - D Vref) | <= 10 cycles | 2 cycles | every corner | extracted core | stage1 |
 | comparator_threshold (8 mismatch samples a corner) | <= 45 mV | 25.7 mV | ss_cold, sample 2 | schematic | stage1 |
-| input_noise (MDAC cell in its hold state) | <= 250 uV | 204.3 uV | ff_hot, 125 C | extracted core, .noise plus kT/C | stage1 |
+| input_noise (MDAC cell in its hold state) | <= 250 uV | 203.7 uV | ff_hot, 125 C | extracted core, .noise plus kT/C | stage1 |
 | stage_decisions (own row, nominal runs) | <= 45 mV | 0 mV | every corner | extracted core | stage1 |
-| stage_decisions_mismatch (own row, 4 samples a corner) | <= 45 mV | 14.9 mV | ss_cold, sample 4 | extracted core | stage1 |
-| track_spread (own row) | <= 0.2 ns | 0.051 ns | ss_cold | extracted core | stage1 |
+| stage_decisions_mismatch (own row, 4 samples a corner) | <= 45 mV | 13.1 mV | ss_cold, sample 1 | extracted core | stage1 |
+| track_spread (own row) | <= 0.2 ns | 0.003 ns | tt | extracted core | stage1 |
 | core DRC (KLayout and Magic), LVS | zero errors, match | zero errors, match | | drawn core | core |
-| sndr (-1 dBFS sine near 1 MHz) | >= 52.5 dB | 54.17 dB | ff_hot | model fed by block runs on the extracted core | stage1 |
-| sndr_stretch | >= 54 dB | 54.17 dB | ff_hot | model | stage1 |
-| dnl (largest magnitude, 1024 samples an LSB) | none | 0.159 LSB | ff_hot | model | stage1 |
-| inl (largest magnitude) | none | 0.208 LSB | ff_hot | model | stage1 |
-| model_agreement (14-point staircase) | <= 1 mV | 0.101 mV | tt (0.030 ss_cold, 0.041 ff_hot) | model against extracted core | stage1 |
+| sndr (-1 dBFS sine near 1 MHz) | >= 52.5 dB | 54.21 dB | ff_hot | model fed by block runs on the extracted core | stage1 |
+| sndr_stretch | >= 54 dB | 54.21 dB | ff_hot | model | stage1 |
+| dnl (largest magnitude, 1024 samples an LSB) | none | 0.146 LSB | tt | model | stage1 |
+| inl (largest magnitude) | none | 0.194 LSB | tt | model | stage1 |
+| model_agreement (14-point staircase) | <= 1 mV | 0.166 mV | ff_hot (0.125 tt, 0.133 ss_cold) | model against extracted core | stage1 |
 | dec_function (model vectors) | 0 | 0 of 1,200 | | RTL in Icarus | stage1 |
 | dec_reset (unknown bits after reset) | 0 | 0 at 54 instants | | RTL in Icarus | stage1 |
 | dec_valid (own row, CODE and CODE_VALID after reset) | 0 | 0 at 54 instants | | RTL in Icarus | stage1 |
@@ -71,26 +71,28 @@ alone. The last column names the configuration of the run.
 | dec_setup (5% derate) | >= 0 ns | 3.654 ns | ss_n40C_1v60 library | routed block, OpenSTA | stage1 |
 | dec_hold (5% derate) | >= 0 ns | 0.135 ns | ff_n40C_1v95 library | routed block, OpenSTA | stage1 |
 
-Beside the rows, the stage prints Vref at the pins (498.4 to 498.7 mV) and its largest residue (466.1 mV, ff_hot), and
-the track bench prints the comparators' sampling skew against the MDAC for the model: 0.31 ns at tt, 0.17 ns at ff_hot
-and -2.17 ns at ss_cold (comparators first), which moves by 2.81 ns with level at ss_cold. VCMI moves by 4.7 mV at most
+Beside the rows, the stage prints Vref at the pins (498.4 to 498.7 mV) and its largest residue (465.9 mV, ff_hot), and
+the track bench prints the comparators' sampling skew against the MDAC for the model: 0.31 ns at tt, 0.19 ns at ff_hot
+and -3.05 ns at ss_cold (comparators first), which moves by 2.84 ns with level at ss_cold. VCMI moves by 5.7 mV at most
 (ff_hot) over the input levels as they are sampled. In the same bench the input boosters' gate-source and gate-drain
-voltages stay within the supply pin's own peak at tt (1.63 mV to spare) and ss_cold (0.79 mV), but pass it by 0.60 mV at
-ff_hot, where the earlier clock generator of kit cells left 0.54 mV to spare, and signoff/pending lists it. The model
-prints a second SNDR near Nyquist (2.408 MHz) of 54.18 to 54.44 dB, 54.17 to 54.51 dB with an ideal stage-four flash,
-and a DNL and INL without noise of 0.148 and 0.196 LSB at most (ff_hot). The datasheet, section 6.2, gives the model and
-its parameters. The drawn core is 13,985 um2 with 761 fF of extracted wiring. All five planted faults are caught: the
-PMOS cascodes drawn at 0.28 um by dc_gain (0 dB at every corner and temperature), the cascode gates strapped to their
-own half by the core's LVS, one MDAC unit drawn 10.03 um a side instead of 11.03 um by function_tt (25.4 mV), stage
-two's half-period delay left out of the error correction by dec_function (504 of 1,200 vectors wrong), and CODE_VALID
-raised one period early by dec_valid (4 instants wrong).
+voltages stay within the supply pin's own peak, with 1.77, 0.89 and 2.57 mV to spare at tt, ss_cold and ff_hot. The
+model prints a second SNDR near Nyquist (2.408 MHz) of 54.19 to 54.48 dB, 54.22 to 54.48 dB near 1 MHz with an ideal
+stage-four flash, and a DNL and INL without noise of 0.139 and 0.181 LSB at most (tt and ss_cold). The datasheet,
+section 6.2, gives the model and its parameters. The drawn core is 13,985 um2 with 761 fF of extracted wiring. All five
+planted faults are caught: the PMOS cascodes drawn at 0.28 um by dc_gain (0 dB at every corner and temperature), the
+cascode gates strapped to their own half by the core's LVS, one MDAC unit drawn 10.03 um a side instead of 11.03 um by
+function_tt (25.5 mV), stage two's half-period delay left out of the error correction by dec_function (504 of 1,200
+vectors wrong), and CODE_VALID raised one period early by dec_valid (4 instants wrong).
 
 At the nine crossing corners that the specification's ranges allow beyond these three (doc/crossings.rst, `make
-crossings` on commit b867bcb, and for the track bench on commit 441560d, nominal, core extracted, both before the clock
-generator's gates became single devices) every row is met.
-The least gain is 84.5 dB (ff, 1.98 V, high resistors, 125 C), the largest cancellation by the pair 0.84 (ss, 1.62 V,
-low resistors, 125 C), the least phase margin 73.1 degrees, the largest residue error 1.06 mV and the largest spread of
-the input track delay 0.085 ns (ss_cold with low resistors and capacitors).
+crossings` on commit 62f5dfe, whose working tree differed from that commit only in documents, nominal, core extracted)
+every row is met. The least gain is 84.5 dB (ff, 1.98 V, high resistors, 125 C), the largest cancellation by the pair
+0.84 (ss, 1.62 V, low resistors, 125 C), the least phase margin 74.3 degrees (ss_cold with low resistors and
+capacitors, -40 C), the largest staircase residue error 1.06 mV (ff, 1.98 V, -40 C) and the largest spread of the
+input track delay 0.007 ns. The sine bench, which drives the whole stage with a -1 dBFS sine near 1 MHz and near
+Nyquist (2.34 MHz) and fits one offset and one sampling delay, gives at most 0.87 mV there (ss_cold with low resistors
+and capacitors, near Nyquist) and 0.42 to 0.72 mV at tt, ss_cold and ff_hot (datasheet, section 6.3). Its row,
+sine_residue, is in the crossings configuration, outside CI.
 
 ## 3 Use
 
@@ -153,6 +155,7 @@ mismatch samples and faults). .ci/run prints the CPU time of each whole `signoff
 | core DRC, LVS, extraction, layout fault | | 1 | 0.5 | CI's core run |
 | Sum of the above | | | 184 | |
 | CI, whole, pinned to two cores | | | 194.3 | CI of commit 48b7bd8 on a fresh clone, `taskset -c 0,1`, empty HOME, matplotlib and gdstk uninstalled first: 99.7 minutes |
+| CI, whole, on eight cores | | | 61.5 | CI of commit 84e507a on a fresh clone on another machine, empty HOME, matplotlib and gdstk uninstalled first: 10.1 minutes |
 
 The pinned run took 194.3 CPU-minutes (11,580 s user and 77 s system over the whole .ci/run) and 99.7 minutes on two
 cores, of which the stage configuration's `signoff run` took 99.1 (its spec check 94.5 minutes, its faults 4.6). It
@@ -161,6 +164,13 @@ plan's 180 CPU-minutes by 14. Each of the 15 stage runs of the spec check held a
 average, from its files' times), against 8.5 to 10.4 in the pinned run of commit 311cf6c. That is more than the 6.4
 to 6.7 CPU-minutes of the single runs, which is why the table's sum of 184 understates the pinned run.
 ci_cpu_budget stays in signoff/pending with this figure.
+
+The CI run of commit 84e507a, after the summing-gate change, ran on all eight cores of a faster machine: 61.5
+CPU-minutes (3,638 s user and 51 s system) and 10.1 minutes. Its fifteen stage runs held a core for 109 to 150 s each,
+127 s on average, so the composition is 29.0 stage runs against 27 to 28 before and the plan's 26. ci_cpu_budget
+therefore stays open, and the run pinned to two cores at the next review is its proof. The sine bench (section 2) runs
+outside CI: one run of 42 conversions took 4.0 to 5.4 CPU-minutes on commit 62f5dfe with eight runs sharing that
+machine, against 3.2 to 3.3 for a stage run of commit eca80e8 shared the same way.
 
 The stage runs are still most of CI, at about 7 CPU-minutes a run against the plan's 5. Their time goes where
 latches, gates and switches move. A profile of six conversions at tt on the deck of commit 68c0ebd (ngspice's rusage,
