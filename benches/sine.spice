@@ -62,7 +62,7 @@ XNEXT VDD 0 VOUTP VOUTN VCM NP2 NP2B next_stage
 .include $ROOT/benches/loads/step_guard.spice
 
 * ------------------------------------------------------------------------------
-* Samples and power
+* Samples
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
@@ -70,7 +70,6 @@ save v(VOUTP) v(VOUTN) v(VREFP) v(VREFN) v(IBIAS) v(xdut.p1e)
 + v(T0) v(T1) v(T2) v(T3) v(T4) v(T5)
 
 let conversions = 42
-let settling    = 10
 * one print point a nanosecond for the outputs; steps of up to 5 ns in quiet
 * stretches
 tran 1n 8410n 0 5n

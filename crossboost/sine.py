@@ -123,14 +123,20 @@ def record(rows):
     return rows[-POINTS:]
 
 
-def measure(rows):
-    """Figures of the sine record."""
+def fitted(rows):
+    """The record, its fitted delay, and each point's error less the mean of the errors."""
     points = record(rows)
     delay = fit_delay(points)
     values = errors(points, delay)
     offset = sum(values) / len(values)
+    return points, delay, offset, [value - offset for value in values]
+
+
+def measure(rows):
+    """Figures of the sine record."""
+    points, delay, offset, error = fitted(rows)
     return {
-        "residue_err_mv": 1e3 * max(abs(value - offset) for value in values),
+        "residue_err_mv": 1e3 * max(abs(value) for value in error),
         "delay_ns": 1e9 * delay,
         "offset_mv": 1e3 * offset,
         "wrong_bit_mv": 1e3 * max(max(residue.past_thresholds(taken(row, delay))) for row in points),
@@ -140,14 +146,11 @@ def measure(rows):
 
 def table(rows):
     """One line a conversion of the record: Vin at the fitted instant, code, output and error."""
-    points = record(rows)
-    delay = fit_delay(points)
-    values = errors(points, delay)
-    offset = sum(values) / len(values)
+    points, delay, _, error = fitted(rows)
     lines = [f"{'vin_mv':>8} {'code':>4} {'vout_mv':>9} {'error_mv':>9}"]
-    for row, value in zip(points, values):
+    for row, value in zip(points, error):
         lines.append(f"{1e3 * source(row, delay):8.1f} {samples.code(row):4d} {1e3 * row['vout']:9.2f} "
-                     f"{1e3 * (value - offset):9.3f}")
+                     f"{1e3 * value:9.3f}")
     return "\n".join(lines)
 
 
