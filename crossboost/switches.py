@@ -42,8 +42,9 @@ class Switch:
 # Units are 283 fF at the high-capacitance corner; 20 fF more covers the bottom-plate
 # parasitic and the junctions of the gates on it. The summing node carries four units
 # and the amplifier's input, and passes VCMI, which the bias block holds between 0.90 V
-# (ff_hot) and 1.07 V (ss_cold), 0.975 V at ss_cold with low resistors. The input gates are bootstrapped NMOS, whose delay against level the track
-# bench measures, so they are not swept here.
+# (ff_hot) and 1.07 V (ss_cold), 0.98 V at ss_cold with low resistors. The input gates
+# are bootstrapped NMOS, whose delay against level the track bench measures, so they
+# are not swept here.
 UNIT_PF = 0.30
 SWITCHES = (
     Switch("flip",     130, 260, UNIT_PF, 0.55, 1.05, 2.0),
@@ -218,7 +219,8 @@ def plot(results, path=PLOT, switches=SWITCHES):
     for axis, (corner, (levels, columns)) in zip(axes, results.items()):
         for switch in switches:
             ron_c = [value * switch.cap_pf * 1e-3 for value in columns[switch.name]]
-            line, = axis.semilogy(levels, ron_c, linewidth=0.8, label=f"{switch.name} {switch.wn:g}/{switch.wp:g}{' lvt' if 'lvt' in switch.pmos else ''}")
+            flavour = " lvt" if "lvt" in switch.pmos else ""
+            line, = axis.semilogy(levels, ron_c, linewidth=0.8, label=f"{switch.name} {switch.wn:g}/{switch.wp:g}{flavour}")
             used = [(level, value) for level, value in zip(levels, ron_c)
                     if switch.low - 0.005 <= level <= switch.high + 0.005]
             axis.semilogy([level for level, _ in used], [value for _, value in used], "o-" if len(used) < 3 else "-",
